@@ -38,6 +38,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+quit
 .endc
 
 .end

@@ -46,6 +46,7 @@ alterparam ripple = -1
 reset
 run
 wrdata codes_fall.txt v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+quit
 .endc
 
 .end

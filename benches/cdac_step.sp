@@ -114,5 +114,6 @@ echo "input_pmos_open_ns = $&pmos_open"
 echo "vcm_close_ns = $&vcm_close"
 echo "attenuation = $&attenuation"
 echo "msb_settle_ns = $&msb_settle"
+quit
 .endc
 .end

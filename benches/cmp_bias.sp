@@ -65,6 +65,7 @@ if ratio > 10 & ratio < 300
 else
   echo "cmp_bias: I/gm of $&ratio mV is outside 10 mV to 300 mV, no figure"
 end
+quit
 .endc
 
 .end

@@ -133,5 +133,6 @@ end
 if top_ron > 0
   echo "top_ron_ohm = $&top_ron"
 end
+quit
 .endc
 .end

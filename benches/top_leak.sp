@@ -87,5 +87,6 @@ let droop = 1000 * (droop_1 + droop_2 + abs(droop_1 - droop_2)) / 2
 if (sampled_1 gt 0.9) & (sampled_2 lt -0.9)
   echo "droop_mv = $&droop"
 end
+quit
 .endc
 .end
