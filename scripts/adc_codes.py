@@ -2,10 +2,11 @@
 # ----------------------------------------------------------------------------
 # adc_codes.py  Output codes of the converter benches
 # ----------------------------------------------------------------------------
-"""Reads the code and done waveforms that the converter decks write with
-wrdata, takes the code in the middle of every done pulse and prints the
-figures of adc_dc (code_error_lsb), adc_ripple (code_shift_lsb) or adc_trim
-(trim_polarity_lsb)."""
+"""Reads the waveforms that the converter decks write with wrdata, takes the
+code in the middle of every done pulse and prints the figures of adc_dc
+(code_error_lsb), adc_ripple (code_shift_lsb) or adc_trim
+(trim_polarity_lsb). adc_dc and adc_ripple also print unresolved_strobes,
+wrong_decisions and dac_glitches from their strobe records."""
 
 import argparse
 import os
@@ -26,7 +27,10 @@ class BenchError(Exception):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_waves(path):
+CODE_COLUMNS = ["time", "done", *(f"code{bit}" for bit in range(BITS))]
+
+
+def read_waves(path, wanted=CODE_COLUMNS):
     """{name: [values]} of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -34,8 +38,7 @@ def read_waves(path):
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
         raise BenchError(f"{path} holds no waveform")
-    names = [name.lower().removeprefix("v(").removesuffix(")") for name in lines[0]]
-    wanted = ["time", "done", *(f"code{bit}" for bit in range(BITS))]
+    names = [column_name(name) for name in lines[0]]
     if missing := [name for name in wanted if name not in names]:
         raise BenchError(f"{path} has no column {', '.join(missing)}")
     columns = {name: [] for name in names}
@@ -52,6 +55,12 @@ def read_waves(path):
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise BenchError(f"{path} has time running backwards")
     return columns
+
+
+def column_name(heading):
+    """time, or the net of a v(...) heading without its instance path: v(xadc.top_p) is top_p."""
+    name = heading.lower().removeprefix("v(").removesuffix(")")
+    return name.rsplit(".", 1)[-1]
 
 
 def value_at(times, values, when):
@@ -74,19 +83,26 @@ def value_at(times, values, when):
 # Decoding
 # ----------------------------------------------------------------------------
 
-def pulses(times, values, threshold):
-    """(rise, fall) times of every high pulse that both starts and ends in the record."""
-    found, rise = [], None
+def crossings(times, values, threshold):
+    """(time, rising) of every crossing of threshold, interpolated between samples."""
+    found = []
     for index in range(1, len(times)):
         before, after = values[index - 1], values[index]
         if before < threshold <= after or before >= threshold > after:
             share = (threshold - before) / (after - before)
-            crossing = times[index - 1] + share * (times[index] - times[index - 1])
-            if after >= threshold:
-                rise = crossing
-            elif rise is not None:
-                found.append((rise, crossing))
-                rise = None
+            found.append((times[index - 1] + share * (times[index] - times[index - 1]), after >= threshold))
+    return found
+
+
+def pulses(times, values, threshold):
+    """(rise, fall) times of every high pulse that both starts and ends in the record."""
+    found, rise = [], None
+    for when, rising in crossings(times, values, threshold):
+        if rising:
+            rise = when
+        elif rise is not None:
+            found.append((rise, when))
+            rise = None
     return found
 
 
@@ -121,6 +137,112 @@ def converted(path, count=len(EXPECTED)):
 
 
 # ----------------------------------------------------------------------------
+# Strobes and DAC lines
+# ----------------------------------------------------------------------------
+
+DAC_LINES = ["track", "park", *(f"up{bit}" for bit in range(7, 0, -1)), *(f"dn{bit}" for bit in range(7, 0, -1))]
+STROBE_COLUMNS = ["time", "vdd", "clk", "clk_cmp", "cmp", "cmp_b", "top_p", "top_n", *DAC_LINES]
+STROBES_PER_CONVERSION = 8
+RESOLVE_NS = 3.0
+RESOLVED_SHARE = 0.9
+RESIDUE_MV = 2.0
+
+# A registered DAC line holds for whole clocks. Its widths differ from the
+# period by the gap between its rising and falling delays, so a pulse is a
+# glitch below nine tenths of a period.
+GLITCH_NS = 0.9 * CLOCK_NS
+BUMP_SHARE = 0.25
+
+
+def strobe_checks(waves, count):
+    """(unresolved, wrong) strobes of clk_cmp, with one line of text for each.
+
+    A strobe is unresolved when |cmp - cmp_b| is under 0.9 vdd 3 ns after it.
+    Its decision is wrong when the bit that the next rising clock edge
+    captures disagrees with the sign of top_n - top_p at the strobe, wherever
+    that residue exceeds 2 mV. The comparator's inp is top_n, so cmp is 1 for
+    a positive residue.
+    """
+    times = waves["time"]
+    threshold = sum(waves["vdd"]) / len(waves["vdd"]) / 2
+    if threshold <= 0.25:
+        raise BenchError("vdd is never up, so the converter never ran")
+    strobes = [when for when, rising in crossings(times, waves["clk_cmp"], threshold) if rising]
+    if len(strobes) != count:
+        raise BenchError(f"{len(strobes)} strobes of clk_cmp, not {count}")
+    captures = [when for when, rising in crossings(times, waves["clk"], threshold) if rising]
+    unresolved, wrong = [], []
+    for index, strobe in enumerate(strobes):
+        late = strobe + RESOLVE_NS * 1e-9
+        supply = value_at(times, waves["vdd"], late)
+        split = abs(value_at(times, waves["cmp"], late) - value_at(times, waves["cmp_b"], late))
+        if split < RESOLVED_SHARE * supply:
+            unresolved.append(f"strobe {index} at {strobe * 1e9:.2f} ns: |cmp - cmp_b| = {split:.3f} V")
+        capture = next((when for when in captures if when > strobe), None)
+        if capture is None:
+            raise BenchError(f"no rising clock edge captures strobe {index} at {strobe * 1e9:.2f} ns")
+        residue = value_at(times, waves["top_n"], strobe) - value_at(times, waves["top_p"], strobe)
+        bit = value_at(times, waves["cmp"], capture) > value_at(times, waves["vdd"], capture) / 2
+        if abs(residue) * 1e3 > RESIDUE_MV and bit != (residue > 0):
+            wrong.append(f"strobe {index} at {strobe * 1e9:.2f} ns: residue {residue * 1e3:+.2f} mV, bit {int(bit)}")
+    return unresolved, wrong
+
+
+def line_glitches(times, values, supply):
+    """Times of the glitches of one DAC line: pulses under GLITCH_NS between
+    half-supply crossings, and bumps that leave a rail by a quarter of the
+    supply and return to it without crossing half."""
+    found = []
+    edges = [when for when, _ in crossings(times, values, supply / 2)]
+    found += [earlier for earlier, later in zip(edges, edges[1:]) if (later - earlier) * 1e9 < GLITCH_NS]
+    low, high = BUMP_SHARE * supply, (1 - BUMP_SHARE) * supply
+    rail = "high" if values[0] > supply / 2 else "low"
+    away = None
+    for when, value in zip(times, values):
+        if rail == "low":
+            if value > supply / 2:
+                rail, away = "high", None
+            elif value > low and away is None:
+                away = when
+            elif value <= low and away is not None:
+                found.append(away)
+                away = None
+        else:
+            if value < supply / 2:
+                rail, away = "low", None
+            elif value < high and away is None:
+                away = when
+            elif value >= high and away is not None:
+                found.append(away)
+                away = None
+    return sorted(found)
+
+
+def dac_glitches(waves):
+    """One line of text for every glitch on track, park, up and dn."""
+    supply = sum(waves["vdd"]) / len(waves["vdd"])
+    return [f"{line} at {when * 1e9:.2f} ns" for line in DAC_LINES
+            for when in line_glitches(waves["time"], waves[line], supply)]
+
+
+def strobe_figures(paths, conversions=len(EXPECTED)):
+    """unresolved_strobes, wrong_decisions and dac_glitches summed over records, with the findings."""
+    totals = {"unresolved_strobes": 0, "wrong_decisions": 0, "dac_glitches": 0}
+    findings = []
+    for path in paths:
+        waves = read_waves(path, STROBE_COLUMNS)
+        unresolved, wrong = strobe_checks(waves, conversions * STROBES_PER_CONVERSION)
+        glitches = dac_glitches(waves)
+        totals["unresolved_strobes"] += len(unresolved)
+        totals["wrong_decisions"] += len(wrong)
+        totals["dac_glitches"] += len(glitches)
+        findings += [f"{Path(path).name}: unresolved {text}" for text in unresolved]
+        findings += [f"{Path(path).name}: wrong {text}" for text in wrong]
+        findings += [f"{Path(path).name}: glitch on {text}" for text in glitches]
+    return totals, findings
+
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
@@ -146,6 +268,7 @@ def main(argv=None):
     try:
         if args.bench == "dc":
             found = converted(folder / "codes.txt")
+            figures, findings = strobe_figures([folder / "strobes.txt"])
             print("codes:", " ".join(map(str, found)))
             print("expected:", " ".join(map(str, EXPECTED)))
             print(f"code_error_lsb = {code_error(found)}")
@@ -157,9 +280,15 @@ def main(argv=None):
             clean = converted(folder / "codes_clean.txt")
             rising = converted(folder / "codes_rise.txt")
             falling = converted(folder / "codes_fall.txt")
+            figures, findings = strobe_figures(folder / f"strobes_{case}.txt" for case in ("clean", "rise", "fall"))
             for label, record in (("clean", clean), ("ripple rising", rising), ("ripple falling", falling)):
                 print(f"codes {label}:", " ".join(map(str, record)))
             print(f"code_shift_lsb = {code_shift(clean, rising, falling)}")
+        if args.bench != "trim":
+            for line in findings:
+                print(line)
+            for name, value in figures.items():
+                print(f"{name} = {value}")
     except BenchError as error:
         print(f"adc_codes: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 # test_adc_codes.py  Tests of the converter code reader
 # ----------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -84,8 +85,11 @@ def test_main_prints_the_figure(tmp_path, capsys):
     shifted = list(adc_codes.EXPECTED)
     shifted[0] += 1
     write_record(tmp_path / "codes.txt", shifted)
+    write_strobes(tmp_path / "strobes.txt", [1, 0] * 32, [5.0, -5.0] * 32)
     assert adc_codes.main(["dc", "--dir", str(tmp_path)]) == 0
-    assert "code_error_lsb = 1" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "code_error_lsb = 1" in printed
+    assert "wrong_decisions = 0" in printed
 
 
 def test_ripple_figure(tmp_path, capsys):
@@ -96,8 +100,12 @@ def test_ripple_figure(tmp_path, capsys):
     falling[2] += 3
     write_record(tmp_path / "codes_rise.txt", rising)
     write_record(tmp_path / "codes_fall.txt", falling)
+    for case in ("clean", "rise", "fall"):
+        write_strobes(tmp_path / f"strobes_{case}.txt", [1, 0] * 32, [5.0, -5.0] * 32)
     assert adc_codes.main(["ripple", "--dir", str(tmp_path)]) == 0
-    assert "code_shift_lsb = 3" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "code_shift_lsb = 3" in printed
+    assert "unresolved_strobes = 0" in printed
 
 
 def test_trim_polarity_sign(tmp_path, capsys):
@@ -178,3 +186,185 @@ def test_bit_between_rails_fails(tmp_path):
     (tmp_path / "codes.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(adc_codes.BenchError, match="between the rails"):
         adc_codes.converted(tmp_path / "codes.txt")
+
+
+# ----------------------------------------------------------------------------
+# Strobe records
+# ----------------------------------------------------------------------------
+# Conversion c starts at the rising edge at 10 ns + c * 200 ns. Strobe j is
+# the falling edge of cycle 2 + j, and the next rising edge captures it.
+
+STEP = 0.25e-9
+
+
+def strobe_time(conversion, index):
+    return (60 + 200 * conversion + 20 * index) * 1e-9
+
+
+def write_strobes(path, bits, residues_mv, supply=1.8, resolve_ns=None, changes=None, names=None, headings=None):
+    """A record of the strobe columns. bits and residues_mv hold one value a
+    strobe; resolve_ns maps a strobe to the time its latch takes to resolve
+    (0.5 ns otherwise); changes is a list of (line, start_ns, stop_ns, level)
+    that overwrite a DAC line."""
+    resolve_ns = resolve_ns or {}
+    conversions = len(bits) // 8
+    stop = (200 * conversions + 60) * 1e-9
+    count = int(stop / STEP)
+    times = [index * STEP for index in range(count)]
+    columns = {name: [0.0] * count for name in adc_codes.STROBE_COLUMNS}
+    columns["time"] = times
+    columns["vdd"] = [supply] * count
+
+    for index, when in enumerate(times):
+        nanoseconds = when * 1e9
+        columns["clk"][index] = supply if (nanoseconds - 10) % 20 < 10 else 0.0
+        conversion, phase = divmod(nanoseconds - 10, 200)
+        conversion = int(conversion)
+        if conversion < 0 or conversion >= conversions:
+            columns["park"][index] = supply
+            continue
+        columns["track"][index] = supply if phase < 40 else 0.0
+        columns["park"][index] = supply if phase < 40 else 0.0
+        strobe = int((phase - 50) // 20)
+        if phase >= 50 and strobe < 8 and (phase - 50) % 20 < 10:
+            columns["clk_cmp"][index] = supply
+
+    # decisions held by the SR latch until the next strobe resolves
+    level, previous = 0, -1.0
+    order = sorted(range(len(bits)), key=lambda strobe: strobe_time(*divmod(strobe, 8)))
+    for index, when in enumerate(times):
+        for strobe in order:
+            start = strobe_time(*divmod(strobe, 8))
+            settle = start + resolve_ns.get(strobe, 0.5) * 1e-9
+            if start <= when < settle:
+                columns["cmp"][index] = columns["cmp_b"][index] = supply / 2
+                break
+            if when >= settle:
+                level = bits[strobe]
+        else:
+            columns["cmp"][index] = level * supply
+            columns["cmp_b"][index] = (1 - level) * supply
+        columns["top_p"][index] = columns["top_n"][index] = 0.6
+        for strobe in order:
+            start = strobe_time(*divmod(strobe, 8))
+            if start - 10e-9 <= when < start + 10e-9:
+                columns["top_n"][index] = 0.6 + residues_mv[strobe] * 1e-3 / 2
+                columns["top_p"][index] = 0.6 - residues_mv[strobe] * 1e-3 / 2
+        conversion = int((when * 1e9 - 10) // 200)
+        if 0 <= conversion < conversions:
+            for strobe in range(8):
+                capture = strobe_time(conversion, strobe) + 10e-9
+                end = (210 + 200 * conversion) * 1e-9
+                if capture <= when < end:
+                    line = "up" if bits[8 * conversion + strobe] else "dn"
+                    if strobe < 7:
+                        columns[f"{line}{7 - strobe}"][index] = supply
+
+    for line, start_ns, stop_ns, value in changes or []:
+        for index, when in enumerate(times):
+            if start_ns * 1e-9 <= when < stop_ns * 1e-9:
+                columns[line][index] = value
+
+    names = names or ["time", *(f"v(xadc.{name})" for name in adc_codes.STROBE_COLUMNS[1:])]
+    keys = [adc_codes.column_name(name) for name in names]
+    lines = [" ".join(headings or names)]
+    lines += [" ".join(f"{columns[key][index]:.6e}" for key in keys) for index in range(count)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+ALTERNATING = [1, 0] * 4
+RESIDUES = [40.0, -20.0, 10.0, -5.0, 3.0, -3.0, 2.5, -2.5]
+
+
+def test_clean_strobes_give_zero(tmp_path):
+    write_strobes(tmp_path / "strobes.txt", ALTERNATING, RESIDUES)
+    figures, findings = adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
+    assert figures == {"unresolved_strobes": 0, "wrong_decisions": 0, "dac_glitches": 0}, findings
+
+
+def test_decision_is_read_at_the_capture_edge(tmp_path):
+    # Read at the strobe itself, every bit would be the one before it.
+    write_strobes(tmp_path / "strobes.txt", [1, 0, 1, 0, 1, 0, 1, 0] * 2, RESIDUES * 2)
+    figures, _ = adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=2)
+    assert figures["wrong_decisions"] == 0
+
+
+def test_wrong_decision_above_two_millivolts(tmp_path):
+    bits = list(ALTERNATING)
+    bits[6] = 0
+    write_strobes(tmp_path / "strobes.txt", bits, RESIDUES)
+    figures, findings = adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
+    assert figures["wrong_decisions"] == 1
+    assert "+2.50 mV" in findings[0]
+
+
+def test_wrong_decision_below_two_millivolts_is_not_judged(tmp_path):
+    residues = list(RESIDUES)
+    residues[6] = 1.5
+    bits = list(ALTERNATING)
+    bits[6] = 0
+    write_strobes(tmp_path / "strobes.txt", bits, residues)
+    figures, _ = adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
+    assert figures["wrong_decisions"] == 0
+
+
+def test_swapped_plates_make_every_decision_wrong(tmp_path):
+    names = ["time", *(f"v({name})" for name in adc_codes.STROBE_COLUMNS[1:])]
+    headings = list(names)
+    headings[names.index("v(top_p)")], headings[names.index("v(top_n)")] = "v(top_n)", "v(top_p)"
+    write_strobes(tmp_path / "strobes.txt", ALTERNATING, RESIDUES, names=names, headings=headings)
+    figures, _ = adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
+    assert figures["wrong_decisions"] == 8
+
+
+def test_unresolved_at_three_nanoseconds(tmp_path):
+    # 3.5 ns is late, 2.5 ns is in time; timed from the falling edge of
+    # clk_cmp, both would pass.
+    write_strobes(tmp_path / "strobes.txt", ALTERNATING, RESIDUES, resolve_ns={2: 3.5, 5: 2.5})
+    figures, findings = adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
+    assert figures["unresolved_strobes"] == 1
+    assert findings[0].startswith("strobes.txt: unresolved strobe 2")
+
+
+def test_short_pulse_on_a_line_is_a_glitch(tmp_path):
+    write_strobes(tmp_path / "strobes.txt", ALTERNATING, RESIDUES, changes=[("dn7", 70, 70.5, 1.8)])
+    figures, findings = adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
+    assert figures["dac_glitches"] == 1
+    assert re.search(r"dn7 at (69\.[89]|70\.[01])\d ns", findings[0]), findings
+
+
+def test_bump_that_stays_below_half_is_a_glitch(tmp_path):
+    write_strobes(tmp_path / "strobes.txt", ALTERNATING, RESIDUES, changes=[("dn7", 70, 70.5, 0.67)])
+    figures, _ = adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
+    assert figures["dac_glitches"] == 1
+
+
+def test_small_ripple_on_a_line_is_not_a_glitch(tmp_path):
+    write_strobes(tmp_path / "strobes.txt", ALTERNATING, RESIDUES, changes=[("dn7", 70, 70.5, 0.3)])
+    figures, _ = adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
+    assert figures["dac_glitches"] == 0
+
+
+def test_figures_add_up_over_records(tmp_path):
+    write_strobes(tmp_path / "a.txt", ALTERNATING, RESIDUES, changes=[("up1", 90, 90.5, 1.8)])
+    write_strobes(tmp_path / "b.txt", ALTERNATING, RESIDUES, resolve_ns={0: 5.0})
+    figures, _ = adc_codes.strobe_figures([tmp_path / "a.txt", tmp_path / "b.txt"], conversions=1)
+    assert figures == {"unresolved_strobes": 1, "wrong_decisions": 0, "dac_glitches": 1}
+
+
+def test_missing_strobe_fails(tmp_path):
+    write_strobes(tmp_path / "strobes.txt", ALTERNATING, RESIDUES, changes=[("clk_cmp", 119, 131, 0.0)])
+    with pytest.raises(adc_codes.BenchError, match="7 strobes"):
+        adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
+
+
+def test_missing_strobe_column_fails(tmp_path):
+    names = ["time", *(f"v({name})" for name in adc_codes.STROBE_COLUMNS[1:] if name != "park")]
+    write_strobes(tmp_path / "strobes.txt", ALTERNATING, RESIDUES, names=names)
+    with pytest.raises(adc_codes.BenchError, match="park"):
+        adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
+
+
+def test_missing_strobe_record_fails(tmp_path):
+    write_record(tmp_path / "codes.txt", adc_codes.EXPECTED)
+    assert adc_codes.main(["dc", "--dir", str(tmp_path)]) == 1
