@@ -196,25 +196,23 @@ def line_glitches(times, values, supply):
     edges = [when for when, _ in crossings(times, values, supply / 2)]
     found += [earlier for earlier, later in zip(edges, edges[1:]) if (later - earlier) * 1e9 < GLITCH_NS]
     low, high = BUMP_SHARE * supply, (1 - BUMP_SHARE) * supply
+    # A line is judged for bumps only once it has settled on a rail, so the
+    # slow end of a genuine edge is no bump.
     rail = "high" if values[0] > supply / 2 else "low"
-    away = None
+    settled, away = False, None
     for when, value in zip(times, values):
-        if rail == "low":
-            if value > supply / 2:
-                rail, away = "high", None
-            elif value > low and away is None:
-                away = when
-            elif value <= low and away is not None:
-                found.append(away)
-                away = None
-        else:
-            if value < supply / 2:
-                rail, away = "low", None
-            elif value < high and away is None:
-                away = when
-            elif value >= high and away is not None:
-                found.append(away)
-                away = None
+        if rail == "low" and value > supply / 2:
+            rail, settled, away = "high", False, None
+        elif rail == "high" and value < supply / 2:
+            rail, settled, away = "low", False, None
+        inside = value <= low if rail == "low" else value >= high
+        if not settled:
+            settled = inside
+        elif not inside and away is None:
+            away = when
+        elif inside and away is not None:
+            found.append(away)
+            away = None
     return sorted(found)
 
 

@@ -339,6 +339,31 @@ def test_bump_that_stays_below_half_is_a_glitch(tmp_path):
     assert figures["dac_glitches"] == 1
 
 
+def test_slow_edges_are_no_glitch():
+    # A 1 ns edge up and down, sampled every 10 ps, with one clock between
+    times = [index * 10e-12 for index in range(6000)]
+    values = []
+    for when in times:
+        nanoseconds = when * 1e9
+        rising = min(max((nanoseconds - 10) / 1.0, 0.0), 1.0)
+        falling = min(max((nanoseconds - 30) / 1.0, 0.0), 1.0)
+        values.append(1.8 * (rising - falling))
+    assert adc_codes.line_glitches(times, values, 1.8) == []
+
+
+def test_bump_after_a_slow_edge_is_still_a_glitch():
+    times = [index * 10e-12 for index in range(6000)]
+    values = []
+    for when in times:
+        nanoseconds = when * 1e9
+        level = 1.8 * min(max((nanoseconds - 10) / 1.0, 0.0), 1.0)
+        if 40 <= nanoseconds < 40.5:
+            level = 1.1
+        values.append(level)
+    found = adc_codes.line_glitches(times, values, 1.8)
+    assert len(found) == 1 and abs(found[0] - 40e-9) < 20e-12
+
+
 def test_small_ripple_on_a_line_is_not_a_glitch(tmp_path):
     write_strobes(tmp_path / "strobes.txt", ALTERNATING, RESIDUES, changes=[("dn7", 70, 70.5, 0.3)])
     figures, _ = adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
