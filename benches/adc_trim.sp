@@ -34,7 +34,7 @@ xadc vinp vinn vrefp vrefn vcm clk rst_n start
 + code7 code6 code5 code4 code3 code2 code1 code0 done vdd 0 sar_adc
 
 .option klu
-.tran 0.1n {t0 + 450n} 0 0.5n
+.tran 0.1n {t0 + 450n} 0 {tmax}
 
 .save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 

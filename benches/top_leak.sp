@@ -13,6 +13,8 @@ top_leak: differential top-plate droop after sampling a full-scale input
 .include ../circuits/bottom_switch.sp
 .include ../circuits/top_switch.sp
 .include ../circuits/cdac.sp
+.include ../circuits/trim_bank.sp
+.include ../circuits/comparator.sp
 
 * ----------------------------------------------------------------------------
 * Bench cells
@@ -44,26 +46,22 @@ Vinn  inn_source  0 pwl(0 1.1508 85n 1.1508 85.5n 0.0492)
 Rinn  inn_source  vinn 1k
 
 * idle, track 10 ns to 50 ns, hold to 80 ns, idle, track 90 ns to 130 ns,
-* hold to 160 ns
+* hold to 160 ns. Every up and dn line stays low, so the bottom plates sit
+* at VCM whenever they do not track.
 Vtrack_source track_source 0 pwl(0 0 10n 0 10.1n {vdd} 50n {vdd} 50.1n 0 90n 0 90.1n {vdd} 130n {vdd} 130.1n 0)
-Vbits_source  bits_source  0 pwl(0 {vdd} 10n {vdd} 10.1n 0 80n 0 80.1n {vdd} 90n {vdd} 90.1n 0)
+Vpark_source  park_source  0 pwl(0 {vdd} 50n {vdd} 50.1n 0 80n 0 80.1n {vdd} 130n {vdd} 130.1n 0)
 Xtrack_driver track_source track vdd 0 driver
-Xbits_driver  bits_source  bits  vdd 0 driver
+Xpark_driver  park_source  park  vdd 0 driver
 
 * ----------------------------------------------------------------------------
 * DAC sides
 * ----------------------------------------------------------------------------
 
-Xside_p vinp top_p vrefp vcm vrefn track bits bits bits bits bits bits bits bits bits bits bits bits bits bits vdd 0 cdac
-Xside_n vinn top_n vrefp vcm vrefn track bits bits bits bits bits bits bits bits bits bits bits bits bits bits vdd 0 cdac
+Xside_p vinp top_p vrefp vcm vrefn track park 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 cdac
+Xside_n vinn top_n vrefp vcm vrefn track park 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 cdac
 
-* comparator input devices
-* Copies of the comparator's input pair with drain and source held at vdd
-* load the plates. The comparator itself is left out because its tail floats
-* in reset and charges through the pair, which moves the plates by about
-* 3 mV at fast. That is kickback, not leakage.
-Xpair_p vdd top_p vdd 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-Xpair_n vdd top_n vdd 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* comparator held in reset, so its leakage loads the plates as in a conversion
+Xcomparator top_n top_p 0 0 0 0 0 0 outp outn vdd 0 comparator
 
 .control
 set num_threads=1

@@ -11,13 +11,13 @@
 Xhold_n    hold    track  vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ drives 2 um of pull-down gate
 Xhold_p    hold    track  vdd      vdd   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ twice the NMOS for equal edges
 Xenable_n  enable  hold   vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ holds the gates of Xrelease and Xstart firm against coupling
-Xenable_p  enable  hold   vdd      vdd   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ twice the NMOS
+Xenable_p  enable  hold   vdd      vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, a soft rising edge kicks switch_gate less above vdd
 
-* Xbottom lets go of the capacitor some 0.2 ns after tracking starts, so
-* the bottom plate stays near vss while the gate line takes its charge from
-* the top plate. Released at once, the bottom plate fell to -0.45 V and put
-* 2.4 V across Xrelease.
-Xlate_n    bottom_hold track vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, slow falling edge only
+* Xbottom must hold the bottom plate at vss until the gate line, charged from
+* the top plate, has turned Xfollow on. Released earlier, the floating plate
+* follows the top plate down, to -0.32 V at fast with a 0.2 ns release, and
+* drags switch_gate with it through Xstart.
+Xlate_n    bottom_hold track vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, releases Xbottom after about 1 ns at fast
 Xlate_p    bottom_hold track vdd   vdd   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ fast rising edge at hold
 
 * boost capacitor
@@ -35,7 +35,7 @@ Xfollow    vin     gate   boost_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad
 
 * gate of the connecting PMOS
 Xrelease   switch_gate enable vdd  vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ must win over Xtie at hold
-Xstart     switch_gate enable boost_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, starts the boost from a grounded bottom plate
+Xstart     switch_gate enable boost_bottom vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ holds switch_gate on the bottom plate against the kick from Xconnect
 Xtie       switch_gate gate  boost_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, holds Vsg of Xconnect at vdd above vdd - Vt
 
 * gate line pull-down

@@ -145,6 +145,22 @@ devices, and the tail is now held at vdd in reset (note 1.8). A window that
 started at 4 ns, while the plates were still settling, read 0.1 mV at slow.
 It now starts at 6 ns.
 
+2.7 Bootstrap capacitor released before the gate line was up
+------------------------------------------------------------
+
+At ff, 1.98 V and 125 C with vin at 1.15 V, a probe of the bootstrap alone
+with 40 fF of gate line showed the capacitor's bottom plate and switch_gate
+at -0.32 V 0.3 ns after tracking started, which put 2.30 V across Xrelease
+and 2.10 V across Xstart. Xbottom released the bottom plate within 0.2 ns,
+while the top plate was still giving its charge to the gate line and before
+the gate line had turned Xfollow on, so the floating plate followed the top
+plate down. The release inverter's NMOS went from L = 1 um to 4 um, which
+holds the plate for about 1 ns at fast, and a minimum PMOS in the enable
+inverter with a wider Xstart softens the kick of switch_gate above vdd. The
+same probe then read at most 0.10 V over vdd across Xstart and Xrelease and
+a dip of -0.09 V at ff and ss, at 125 C and -40 C. The ``stress`` bench
+covers it in the converter's own DAC side.
+
 3. SAR logic
 ============
 
@@ -165,6 +181,25 @@ the previous decision, and bit 7's decision passes one more inverter. The
 comparator is in reset at that moment and the floating top plate conserves
 charge, so the first cut accepts it. ``adc_dc`` shows the DAC settling
 after it.
+
+3.3 Logic rebuilt with registered DAC lines
+-------------------------------------------
+
+The first cut drove up and dn through gates fed by registers that change at
+one edge (note 3.2) and parked the top plates by decoding up7 AND dn7. Every
+DAC line is now the output of a flip-flop. A version with a three-bit cycle
+counter beside track and park came to 1271 transistors, over the 1200
+budget, because it needs three more flip-flops and a decoder. The bit
+select is now decoded from the SAR register itself (bit k is decided once
+up[k] or dn[k] is set), which gives 1153 transistors. The comparator's
+enable register equalled NOT park in every state, so park gates the strobe
+clock. An Icarus testbench outside the project (every code, back-to-back
+conversions, resets in several cycles, start pulsed and held) passed on the
+RTL and on the synthesised netlist with the kit's functional models. A
+decision that is still between the rails at its capture edge can leave both
+lines of its bit low, and the bit is then taken again one cycle later, which
+makes that conversion one clock longer. The converter benches count such
+strobes as unresolved.
 
 4. Converter benches
 ====================
@@ -196,6 +231,29 @@ converter processes ran at once, each holding about 2.15 GB, and the kernel
 killed the ``adc_dc`` run at tt and one ripple case at slow. The three cases
 now run one after another in one session, so at most seven converter runs
 (about 15 GB) are alive at once on an eight-core machine.
+
+4.4 Transient simulated twice
+-----------------------------
+
+Under ``ngspice -b`` a deck whose netlist holds a ``.meas`` and whose
+control block runs the transient simulates it again after the control
+block, so ``adc_dc`` spent half its time on a second run. Every control block
+now ends with ``quit``.
+
+4.5 Latch regeneration stepped over
+-----------------------------------
+
+Two conversions at fast (codes 10 and 45) with the first cut's circuits were
+run four ways, saving the top plates and the comparator outputs. A 0.5 ns
+maximum step gave 3 wrong decisions and one unresolved strobe in 16, with the
+wrong decisions at residues of -4.0, +13.1 and +21.7 mV. A 0.1 ns maximum
+step, and a 0.5 ns maximum step with breakpoints every 0.1 ns or every
+0.25 ns for 2.5 ns to 3 ns after each strobe, all decided every strobe and
+agreed on every residue within 0.1 mV. Their transient times were 248 s,
+522 s, 385 s and 233 s on a loaded machine, so the converter decks use the
+0.25 ns breakpoints after every falling clock edge with a 0.5 ns maximum
+step elsewhere (``vfine`` in ``benches/adc_setup.sp``). ``make accuracy``
+halves both and tightens reltol to 1e-5.
 
 5. Trim search bench
 ====================

@@ -156,3 +156,114 @@ The following table holds the cases found in the second reading of the plan.
        39.5 ns and 191 ns, with both polarities.
      - ``adc_ripple``, which shows a 4 LSB shift at fast (listed in
        ``signoff/pending``)
+
+4. Findings of the review of the first cut
+==========================================
+
+The first cut was reviewed on the schematic by reading its netlists and
+logic and by simulating it: the fast-corner converter with its top plates,
+comparator outputs and DAC lines saved, sixteen DC inputs, the logic's
+sequences, five crossed corners on the short benches and a profile of a
+converter run. The revised plan was then read once more (P1 to P5). The
+following table holds the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - R12
+     - A 0.5 ns maximum step skips the latch's regeneration. At fast 8 of
+       64 decisions were wrong with residues up to 21.8 mV, and the first
+       code at tt moved with the step.
+     - serious
+     - Breakpoints every fine_step for 2.5 ns after every falling clock
+       edge, with tmax elsewhere (design notes, note 4.5).
+     - ``adc_dc`` and ``adc_ripple`` (rows unresolved_strobes and
+       wrong_decisions) at every corner; ``make accuracy``
+   * - R13
+     - A converter run cost 16 CPU-minutes and 2.2 GB. The transient ran
+       twice, width expressions took 70 s of set-up and the logic was 1854
+       of 3044 transistors.
+     - serious
+     - ``quit`` ends every control block, the bottom switch has numeric
+       widths in one subcircuit a weight, and the logic decodes its bit
+       select from the SAR register.
+     - CPU time of ``adc_dc`` and of the CI run in the README; ``ci_time``
+       in ``signoff/pending`` while over budget
+   * - R14
+     - The integration nodes rose to 2.375 V at every strobe at fast, and the
+       bootstrap's switch_gate dipped to -0.26 V at the start of tracking.
+     - serious
+     - The bootstrap holds its capacitor's bottom plate until the gate line
+       has turned Xfollow on (design notes, note 2.7). The comparator fix
+       is in its own notes.
+     - ``stress`` (rows stress_voltage and stress_junction) at every corner
+   * - R15
+     - The up and dn lines were combinations of registers that change at
+       one edge, so dn7 pulsed at the capture edge, and the top plates were
+       parked by decoding up7 AND dn7.
+     - serious
+     - Every DAC line is a flip-flop output, and a registered park output
+       holds the top plates.
+     - ``adc_dc`` and ``adc_ripple`` (row dac_glitches) at every corner
+   * - R16
+     - cmp_kickback held every trim bit at 0, and at code +15 the kick
+       peaked at 7.2 mV at ff, 1.98 V, -40 C.
+     - serious
+     - The bench runs at codes -15, 0 and +15.
+     - ``cmp_kickback`` at fast; ``make crossings``
+   * - R17
+     - The trim drifts with the pair's I/gm, and each bank bit was one
+       device scaled in length, whose end effects weigh eight times more in
+       bit 0 than in bit 3.
+     - serious
+     - Banks of identical unit devices; the drift is judged by injected
+       offsets.
+     - ``cmp_trim`` at every corner; ``make crossings``; offset_injection
+       (listed in ``signoff/pending`` while not built)
+   * - R18
+     - At tt five of sixteen further inputs read 1.0 to 1.2 LSB off.
+     - moderate
+     - Expected to go with R12. The static error budget is 0.5 LSB.
+     - ``adc_dc`` with the step control of R12
+   * - P1
+     - A trim unit of 8 % to 10 % of the node gives a 4.5 mV to 5.6 mV
+       first step with the measured I/gm, and a 4.3 mV part keeps code 0.
+     - serious
+     - The unit is near 5.5 % of the node, with the first step at 3.4 mV or
+       less at 27 C and 1.8 V at every process corner.
+     - ``cmp_trim``
+   * - P2
+     - An 8 kOhm top switch leaves the first conversion after idle at
+       code 245 about 4 LSB off.
+     - serious
+     - The whole sampling path is budgeted at tau of 5 ns or less, the top
+       switch at 3 kOhm or less.
+     - ``switch_ron`` (row top_ron) at every corner; ``adc_dc`` starts
+       from idle at code 10
+   * - P3
+     - Unresolved strobes alone would not show a latch that regenerates to
+       the wrong rail.
+     - serious
+     - A captured bit is compared with the sign of the residue at its
+       strobe.
+     - ``adc_dc`` and ``adc_ripple`` (row wrong_decisions); ``make
+       accuracy`` at tt, slow and fast
+   * - P4
+     - A one-hot sequencer with 14 up and dn registers needs about 1240
+       transistors.
+     - moderate
+     - The bit select is decoded from the up and dn pairs, which leaves 1153
+       transistors.
+     - ``make logic`` prints the count
+   * - P5
+     - A stress rule between any two terminals fails a bootstrapped switch by
+       construction.
+     - moderate
+     - Gate to bulk is judged only while the channel is not inverted.
+     - ``stress``; ``tests/test_device_stress.py``
