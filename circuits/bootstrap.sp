@@ -11,17 +11,29 @@
 Xhold_n    hold    track  vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ drives 2 um of pull-down gate
 Xhold_p    hold    track  vdd      vdd   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ twice the NMOS for equal edges
 Xenable_n  enable  hold   vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ holds the gates of Xrelease and Xstart firm against coupling
-Xenable_p  enable  hold   vdd      vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, a soft rising edge kicks switch_gate less above vdd
+Xenable_p  enable  hold   vdd      vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ slow rising edge, so Xrelease's channel kicks switch_gate less above vdd
 
 * Xbottom must hold the bottom plate at vss until the gate line, charged from
 * the top plate, has turned Xfollow on. Released earlier, the floating plate
 * follows the top plate down, to -0.32 V at fast with a 0.2 ns release, and
-* drags switch_gate with it through Xstart.
-Xlate_n    bottom_hold track vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, releases Xbottom after about 1 ns at fast
-Xlate_p    bottom_hold track vdd   vdd   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ fast rising edge at hold
+* drags switch_gate with it through Xstart. bottom_hold = NAND(track,
+* delayed) falls about 1 ns after track rises and rises at once when it
+* falls. A long-channel device switching bottom_hold, or delay_b, dumped its
+* channel charge there and pulled the node to -0.6 V at the end of tracking,
+* so the long device is a static resistor under a minimum switch.
+Xdelay_n   delay_b track   starve vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, so little channel charge reaches delay_b
+Xstarve    starve  vdd     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, always on, slows the falling edge that sets the release delay
+Xdelay_p   delay_b track   vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
+Xdelay_cap vss     delay_b vss    vss sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 10 fF, holds delay_b up against the charge sharing of the starved stack
+Xlate_n    delayed delay_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xlate_p    delayed delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xhold_na   bottom_hold delayed hold_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ two in series, twice minimum, the late input on top so the stack node never floats low
+Xhold_nb   hold_stack  track   vss        vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ in series with Xhold_na
+Xhold_pa   bottom_hold track   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ turns Xbottom on quickly when tracking ends
+Xhold_pb   bottom_hold delayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ parallel pull-up
 
 * boost capacitor
-Xboost     boost_top boost_bottom  sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1   $ 295 fF against about 40 fF of gate line gives Vgs near 0.85 vdd
+Xboost     boost_top boost_bottom  sky130_fd_pr__cap_mim_m3_1 w=17 l=17 mult=1   $ about 590 fF, over six times the gate line, so sharing its charge drops boost_top by under 0.3 V and Xcharge's drain stays off its well
 Cw_boost_bottom boost_bottom vss 4f    $ MIM bottom plate to substrate
 Cw_boost_top    boost_top    vss 6f    $ n-well of the two boosted PMOS and the via stack
 

@@ -149,17 +149,32 @@ It now starts at 6 ns.
 ------------------------------------------------------------
 
 At ff, 1.98 V and 125 C with vin at 1.15 V, a probe of the bootstrap alone
-with 40 fF of gate line showed the capacitor's bottom plate and switch_gate
-at -0.32 V 0.3 ns after tracking started, which put 2.30 V across Xrelease
-and 2.10 V across Xstart. Xbottom released the bottom plate within 0.2 ns,
-while the top plate was still giving its charge to the gate line and before
-the gate line had turned Xfollow on, so the floating plate followed the top
-plate down. The release inverter's NMOS went from L = 1 um to 4 um, which
-holds the plate for about 1 ns at fast, and a minimum PMOS in the enable
-inverter with a wider Xstart softens the kick of switch_gate above vdd. The
-same probe then read at most 0.10 V over vdd across Xstart and Xrelease and
-a dip of -0.09 V at ff and ss, at 125 C and -40 C. The ``stress`` bench
-covers it in the converter's own DAC side.
+showed the capacitor's bottom plate and switch_gate at -0.32 V 0.3 ns after
+tracking started, which put 2.30 V across Xrelease and 2.10 V across Xstart.
+Xbottom released the bottom plate within 0.2 ns, while the top plate was
+still giving its charge to the gate line and before the gate line had turned
+Xfollow on, so the floating plate followed the top plate down.
+
+Three attempts followed, each judged by ``stress`` on the DAC side of the
+converter (the bootstrap with its real gate line of about 90 fF):
+
+- A longer release inverter (L = 4 um, then 8 um) held the plate longer but
+  dumped its own channel charge into bottom_hold at the end of tracking,
+  which fell to -0.62 V at ss and -40 C.
+- A NAND of track and a delayed track, the delay from a minimum switch over
+  a long, always-on device, released the plate too early in the converter,
+  because delay_b shared its charge with the stack node, and the 295 fF
+  capacitor losing charge to 90 fF of gate line took boost_top 0.42 V below
+  vdd, which forward-biased Xcharge's drain into its well.
+- The boost capacitor went to 17 um square (about 590 fF), a 10 fF MOS
+  capacitor holds delay_b, and the NAND's stack has the late input on top so
+  its middle node never floats low.
+
+The worst excess over vdd in the bootstrap is now 0.09 V at tt, 0.14 V at
+slow (Xenable_n, an edge kick on the enable node) and 0.13 V at fast
+(Xrelease), and no junction of it is forward-biased beyond 0.17 V. The
+enable inverter's PMOS has L = 0.3 um to soften the kick of switch_gate
+above vdd when Xrelease turns off.
 
 3. SAR logic
 ============
