@@ -109,7 +109,7 @@ Xup1_driver   up1_level   vdd 0 up1   line_driver
 Xdac vin top vrefp vcm vrefn track park up7 0 up5 0 up3 0 up1 0 dn6 0 dn4 0 dn2 0 vdd 0 cdac
 
 .option klu
-.tran 0.1n 240n 0 0.1n
+.tran 10p 240n 0 20p
 
 .control
 set num_threads=1

@@ -48,14 +48,14 @@ Rgate_refn gate_refn_source gate_vrefn 50
 
 Xgate_boot gate_vin gate_boot gate_track vdd 0 bootstrap
 Cw_gate_boot gate_boot 0 10f
-Xgate7 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track high high vdd 0 bottom_switch weight=64
-Xgate6 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track high high vdd 0 bottom_switch weight=32
-Xgate5 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track high high vdd 0 bottom_switch weight=16
-Xgate4 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track high high vdd 0 bottom_switch weight=8
-Xgate3 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track high high vdd 0 bottom_switch weight=4
-Xgate2 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track high high vdd 0 bottom_switch weight=2
-Xgate1 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track high high vdd 0 bottom_switch weight=1
-Xgate0 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track low  low  vdd 0 bottom_switch weight=1
+Xgate7 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track low low vdd 0 bottom_switch_64
+Xgate6 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track low low vdd 0 bottom_switch_32
+Xgate5 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track low low vdd 0 bottom_switch_16
+Xgate4 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track low low vdd 0 bottom_switch_8
+Xgate3 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track low low vdd 0 bottom_switch_4
+Xgate2 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track low low vdd 0 bottom_switch_2
+Xgate1 gate_vin gate_boot gate_vrefp gate_vcm gate_vrefn gate_plate gate_track low low vdd 0 bottom_switch_1
+Xgate0 gate_vin gate_boot gate_vcm gate_plate gate_track vdd 0 bottom_switch_dummy
 
 * ----------------------------------------------------------------------------
 * Reference switches of the MSB capacitor
@@ -68,18 +68,16 @@ Rcm   cm_source   vcm 50
 Vrefn refn_source 0 0
 Rrefn refn_source vrefn 50
 
-Xhold_driver low hold vdd 0 driver
-Xup_driver   high up  vdd 0 driver
-Xdn_driver   high dn  vdd 0 driver
-Xup_b_driver low  up_b vdd 0 driver
-Xdn_b_driver low  dn_b vdd 0 driver
+Xidle_driver low  idle vdd 0 driver
+Xup_driver   high up   vdd 0 driver
+Xdn_driver   high dn   vdd 0 driver
 
 Vforce_p plate_p 0 1.2
 Vforce_n plate_n 0 0
 Vforce_c plate_c 0 0.6
-Xmsb_p vcm low vrefp vcm vrefn plate_p hold up   dn_b vdd 0 bottom_switch weight=64
-Xmsb_n vcm low vrefp vcm vrefn plate_n hold up_b dn   vdd 0 bottom_switch weight=64
-Xmsb_c vcm low vrefp vcm vrefn plate_c hold up_b dn_b vdd 0 bottom_switch weight=64
+Xmsb_p vcm low vrefp vcm vrefn plate_p idle up   idle vdd 0 bottom_switch_64
+Xmsb_n vcm low vrefp vcm vrefn plate_n idle idle dn   vdd 0 bottom_switch_64
+Xmsb_c vcm low vrefp vcm vrefn plate_c idle idle idle vdd 0 bottom_switch_64
 
 * ----------------------------------------------------------------------------
 * Top switch

@@ -6,13 +6,13 @@
 * once the block is drawn.
 *
 * At the end of tracking the top switch opens first, the bootstrapped gate
-* line falls some four inverter delays later, and the bottom switches see
-* track fall after four more, so the input gates open before any plate moves
-* to VCM. track reaches the bottom switches at once when it rises, which
-* turns the references off before the bootstrap, delayed, turns the NMOS
-* halves of the input gates on.
+* line falls some two delay stages later, and the bottom switches see track
+* fall after two more, so the input gates open before any plate moves to
+* VCM. track reaches the bottom switches at once when it rises, which
+* turns VCM and the references off before the bootstrap, delayed, turns the
+* NMOS halves of the input gates on.
 
-.subckt cdac vin top vrefp vcm vrefn track up7 up6 up5 up4 up3 up2 up1
+.subckt cdac vin top vrefp vcm vrefn track park up7 up6 up5 up4 up3 up2 up1
 + dn7 dn6 dn5 dn4 dn3 dn2 dn1 vdd vss
 
 * ----------------------------------------------------------------------------
@@ -51,54 +51,47 @@ Cw_vin    vin    vss 10f
 Xboot  vin boot track_boot vdd vss bootstrap
 Xtop   top vcm top_enable vdd vss top_switch
 
-Xbit7  vin boot vrefp vcm vrefn plate7 track_bottom up7 dn7 vdd vss bottom_switch weight=64
-Xbit6  vin boot vrefp vcm vrefn plate6 track_bottom up6 dn6 vdd vss bottom_switch weight=32
-Xbit5  vin boot vrefp vcm vrefn plate5 track_bottom up5 dn5 vdd vss bottom_switch weight=16
-Xbit4  vin boot vrefp vcm vrefn plate4 track_bottom up4 dn4 vdd vss bottom_switch weight=8
-Xbit3  vin boot vrefp vcm vrefn plate3 track_bottom up3 dn3 vdd vss bottom_switch weight=4
-Xbit2  vin boot vrefp vcm vrefn plate2 track_bottom up2 dn2 vdd vss bottom_switch weight=2
-Xbit1  vin boot vrefp vcm vrefn plate1 track_bottom up1 dn1 vdd vss bottom_switch weight=1
-Xbit0  vin boot vrefp vcm vrefn plate0 track_bottom vss vss vdd vss bottom_switch weight=1
+Xbit7  vin boot vrefp vcm vrefn plate7 track_bottom up7 dn7 vdd vss bottom_switch_64
+Xbit6  vin boot vrefp vcm vrefn plate6 track_bottom up6 dn6 vdd vss bottom_switch_32
+Xbit5  vin boot vrefp vcm vrefn plate5 track_bottom up5 dn5 vdd vss bottom_switch_16
+Xbit4  vin boot vrefp vcm vrefn plate4 track_bottom up4 dn4 vdd vss bottom_switch_8
+Xbit3  vin boot vrefp vcm vrefn plate3 track_bottom up3 dn3 vdd vss bottom_switch_4
+Xbit2  vin boot vrefp vcm vrefn plate2 track_bottom up2 dn2 vdd vss bottom_switch_2
+Xbit1  vin boot vrefp vcm vrefn plate1 track_bottom up1 dn1 vdd vss bottom_switch_1
+Xbit0  vin boot vcm plate0 track_bottom vdd vss bottom_switch_dummy
 
 * ----------------------------------------------------------------------------
-* Top switch enable, track OR (up7 AND dn7)
+* Top switch enable, track OR park
 * ----------------------------------------------------------------------------
-* up7 and dn7 are both high only while idle, which parks the top plate.
 
-Xte_inv_n track_b track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
-Xte_inv_p track_b track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ twice the NMOS
-Xpk_n1    parked_b up7 pk_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ two in series, twice minimum
-Xpk_n2    pk_1 dn7 vss vss      sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ in series with Xpk_n1
-Xpk_p1    parked_b up7 vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ parallel pull-up
-Xpk_p2    parked_b dn7 vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ parallel pull-up
-Xen_n1    top_enable track_b en_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ two in series, twice minimum
-Xen_n2    en_1 parked_b vss vss     sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ in series with Xen_n1
-Xen_p1    top_enable track_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ parallel pull-up
-Xen_p2    top_enable parked_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ parallel pull-up
+Xpk_n1    enable_b   track    vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, parallel pull-down
+Xpk_n2    enable_b   park     vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, parallel pull-down
+Xpk_p1    enable_1   park     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ two in series, twice minimum, the rise is not timed
+Xpk_p2    enable_b   track    enable_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ two in series, twice minimum, the rise is not timed
+Xen_n     top_enable enable_b vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ twice minimum, loads enable_b against track and park rising together
+Xen_p     top_enable enable_b vdd      vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ twice the NMOS
 
 * ----------------------------------------------------------------------------
 * Sampling order
 * ----------------------------------------------------------------------------
-* Long-channel inverters set the delays, so they track the logic gates over
-* the corners with few devices.
+* Each delay is a minimum inverter into a 3 um MIM square (about 21 fF, bottom
+* plate on vss), so the input edge kicks the output only some 10 mV past the
+* rail. Long-channel inverters in their place kicked their outputs up to
+* 0.25 V past the rails at fast.
 
-Xd1_n  d1 track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel for delay
-Xd1_p  d1 track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ long channel for delay
-Xd2_n  d2 d1    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel for delay
-Xd2_p  d2 d1    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ long channel for delay
-Xd3_n  d3 d2    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel for delay
-Xd3_p  d3 d2    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ long channel for delay
-Xd4_n  track_boot d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel for delay
-Xd4_p  track_boot d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ long channel for delay
+Xd1_n     d1         track      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd1_p     d1         track      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdelay1   d1         vss        sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1   $ about 0.4 ns a stage at slow
+Xd2_n     track_boot d1         vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd2_p     track_boot d1         vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdelay2   track_boot vss        sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1   $ about 0.4 ns a stage at slow
 
-Xd5_n  d5 track_boot vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel for delay
-Xd5_p  d5 track_boot vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ long channel for delay
-Xd6_n  d6 d5    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel for delay
-Xd6_p  d6 d5    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ long channel for delay
-Xd7_n  d7 d6    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel for delay
-Xd7_p  d7 d6    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ long channel for delay
-Xd8_n  track_late d7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel for delay
-Xd8_p  track_late d7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ long channel for delay
+Xd3_n     d3         track_boot vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd3_p     d3         track_boot vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdelay3   d3         vss        sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1   $ about 0.4 ns a stage at slow
+Xd4_n     track_late d3         vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4_p     track_late d3         vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xdelay4   track_late vss        sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1   $ about 0.4 ns a stage at slow
 
 * track_bottom = track OR track_late, rises at once and falls late
 Xtl_n1 tl_b track      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, parallel pull-down
