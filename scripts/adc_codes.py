@@ -157,7 +157,10 @@ BUMP_SHARE = 0.25
 def strobe_checks(waves, count):
     """(unresolved, wrong) strobes of clk_cmp, with one line of text for each.
 
-    A strobe is unresolved when |cmp - cmp_b| is under 0.9 vdd 3 ns after it.
+    A strobe is unresolved when |cmp - cmp_b| is under 0.9 vdd 3 ns after it,
+    or when cmp then still holds another level than the one captured. The SR
+    latch keeps the previous decision through reset, so a split alone would
+    pass a decision that has not begun.
     Its decision is wrong when the bit that the next rising clock edge
     captures disagrees with the sign of top_n - top_p at the strobe, wherever
     that residue exceeds 2 mV. The comparator's inp is top_n, so cmp is 1 for
@@ -175,14 +178,16 @@ def strobe_checks(waves, count):
     for index, strobe in enumerate(strobes):
         late = strobe + RESOLVE_NS * 1e-9
         supply = value_at(times, waves["vdd"], late)
-        split = abs(value_at(times, waves["cmp"], late) - value_at(times, waves["cmp_b"], late))
-        if split < RESOLVED_SHARE * supply:
-            unresolved.append(f"strobe {index} at {strobe * 1e9:.2f} ns: |cmp - cmp_b| = {split:.3f} V")
         capture = next((when for when in captures if when > strobe), None)
         if capture is None:
             raise BenchError(f"no rising clock edge captures strobe {index} at {strobe * 1e9:.2f} ns")
         residue = value_at(times, waves["top_n"], strobe) - value_at(times, waves["top_p"], strobe)
         bit = value_at(times, waves["cmp"], capture) > value_at(times, waves["vdd"], capture) / 2
+        split = abs(value_at(times, waves["cmp"], late) - value_at(times, waves["cmp_b"], late))
+        early = value_at(times, waves["cmp"], late) > supply / 2
+        if split < RESOLVED_SHARE * supply or early != bit:
+            unresolved.append(f"strobe {index} at {strobe * 1e9:.2f} ns: |cmp - cmp_b| = {split:.3f} V, "
+                              f"cmp {'settled' if early == bit else 'not yet at its captured level'}")
         if abs(residue) * 1e3 > RESIDUE_MV and bit != (residue > 0):
             wrong.append(f"strobe {index} at {strobe * 1e9:.2f} ns: residue {residue * 1e3:+.2f} mV, bit {int(bit)}")
     return unresolved, wrong

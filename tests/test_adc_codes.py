@@ -201,11 +201,13 @@ def strobe_time(conversion, index):
     return (60 + 200 * conversion + 20 * index) * 1e-9
 
 
-def write_strobes(path, bits, residues_mv, supply=1.8, resolve_ns=None, changes=None, names=None, headings=None):
+def write_strobes(path, bits, residues_mv, supply=1.8, resolve_ns=None, changes=None, names=None, headings=None,
+                  holding=()):
     """A record of the strobe columns. bits and residues_mv hold one value a
     strobe; resolve_ns maps a strobe to the time its latch takes to resolve
-    (0.5 ns otherwise); changes is a list of (line, start_ns, stop_ns, level)
-    that overwrite a DAC line."""
+    (0.5 ns otherwise), during which the outputs sit at mid-supply, or keep
+    the previous decision for the strobes in holding; changes is a list of
+    (line, start_ns, stop_ns, level) that overwrite a DAC line."""
     resolve_ns = resolve_ns or {}
     conversions = len(bits) // 8
     stop = (200 * conversions + 60) * 1e-9
@@ -236,9 +238,11 @@ def write_strobes(path, bits, residues_mv, supply=1.8, resolve_ns=None, changes=
         for strobe in order:
             start = strobe_time(*divmod(strobe, 8))
             settle = start + resolve_ns.get(strobe, 0.5) * 1e-9
-            if start <= when < settle:
+            if start <= when < settle and strobe not in holding:
                 columns["cmp"][index] = columns["cmp_b"][index] = supply / 2
                 break
+            if start <= when < settle:
+                continue
             if when >= settle:
                 level = bits[strobe]
         else:
@@ -324,6 +328,21 @@ def test_unresolved_at_three_nanoseconds(tmp_path):
     figures, findings = adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
     assert figures["unresolved_strobes"] == 1
     assert findings[0].startswith("strobes.txt: unresolved strobe 2")
+
+
+def test_held_previous_decision_is_unresolved(tmp_path):
+    # The SR latch still shows strobe 2's decision 3 ns after strobe 3 and
+    # flips only at 4 ns. Its split is full, but it has not decided yet.
+    write_strobes(tmp_path / "strobes.txt", ALTERNATING, RESIDUES, resolve_ns={3: 4.0}, holding={3})
+    figures, findings = adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
+    assert figures["unresolved_strobes"] == 1, findings
+    assert "not yet at its captured level" in findings[0]
+
+
+def test_held_decision_that_resolves_in_time_passes(tmp_path):
+    write_strobes(tmp_path / "strobes.txt", ALTERNATING, RESIDUES, resolve_ns={3: 2.0}, holding={3})
+    figures, _ = adc_codes.strobe_figures([tmp_path / "strobes.txt"], conversions=1)
+    assert figures["unresolved_strobes"] == 0
 
 
 def test_short_pulse_on_a_line_is_a_glitch(tmp_path):
