@@ -28,10 +28,44 @@ convert: logic
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+# Every configuration in signoff/, the drawn comparator first
+signoff: logic layout
+	signoff run signoff/comparator.toml
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+# Each prints its table and leaves its runs under build/. The results are
+# copied by hand into the README or doc/crossings.rst, failures too.
+
+CORNERS       := tt slow fast
+SEEDS         := 200
+
+# Eight conversions again with the time step halved and reltol = 1e-5
+.PHONY: accuracy
+accuracy: logic
+	$(PYTHON) scripts/adc_accuracy.py $(CORNERS)
+
+# Trim search over many mismatch seeds
+.PHONY: mismatch
+mismatch:
+	mkdir -p build
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) cmp_search --corner $$corner --samples $(SEEDS) \
+	    --out build/mismatch/$$corner > build/mismatch.$$corner.log 2>&1 || exit 1; \
+	  tail -n 4 build/mismatch.$$corner.log; \
+	done
+
+# Short benches at the crossings of the supply, temperature and R and C ranges
+CROSSING_BENCHES := switch_ron cmp_trim cmp_decision cmp_kickback stress
+CROSSING_CONFIG  := build/crossings/sar_adc.toml
+
+.PHONY: crossings
+crossings: logic
+	$(PYTHON) scripts/crossings.py --config $(CONFIG) --scratch $(CROSSING_CONFIG) $(CROSSING_BENCHES)
 
 # ----------------------------------------------------------------------------
 # Logic synthesis and transistor netlist
@@ -78,3 +112,27 @@ $(LOGIC_BUILD)/sar_logic.sp: $(LOGIC_BUILD)/sar_logic.json scripts/logic_to_spic
 .PHONY: clean-logic
 clean-logic:
 	rm -rf $(LOGIC_BUILD)
+
+# ----------------------------------------------------------------------------
+# Comparator layout
+# ----------------------------------------------------------------------------
+# The drawing script needs the klayout module, which $(PYTHON_EXE) has.
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_BUILD   := build/layout
+
+.PHONY: layout layout-png
+layout: $(LAYOUT_BUILD)/comparator.gds $(LAYOUT_BUILD)/comparator_lvs.sp
+
+$(LAYOUT_BUILD)/comparator.gds: layout/comparator.py
+	mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/comparator.py $@
+
+# LVS reads the schematic without its wire-load estimates, which the circuit
+# files keep until the extracted comparator is simulated in the converter.
+$(LAYOUT_BUILD)/comparator_lvs.sp: circuits/trim_bank.sp circuits/comparator.sp
+	mkdir -p $(@D)
+	sed '/^Cw/d' $^ > $@
+
+layout-png: $(LAYOUT_BUILD)/comparator.gds
+	$(KLAYOUT_PYTHON) layout/comparator.py $< --png doc/comparator_layout.png

@@ -25,6 +25,7 @@ fill() {
         -e "s|@ROOT@|$root|" \
         -e "s|@PDK_ROOT@|${PDK_ROOT:-/opt/pdk}|" \
         -e "s|@TEMP@|$SIGNOFF_TEMP|" \
+        -e "s|@INJECTED@|${INJECTED_OFFSET:-0}|" \
         "$bench/search.sp"
 }
 fill | sed '/^\*@measure/,/^\*@end/d' > search.cir

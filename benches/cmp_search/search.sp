@@ -35,10 +35,14 @@ Rcm        vcm_source vcm 50
 * ----------------------------------------------------------------------------
 * Inputs through the source resistance and the DAC capacitance
 * ----------------------------------------------------------------------------
-* As in cmp_trim, with the noise source Vnoise under the P side.
+* As in cmp_trim, with the noise source Vnoise under the P side. Vinject
+* is the offset that offset_injection places in series with the N input,
+* 0 V in cmp_search. It is a source of its own because the trip point
+* bisection alters Vinp and Vinn.
 
-Vinp       inp_source noise dc 0
-Vinn       inn_source vcm   dc 0
+Vinp       inp_source noise    dc 0
+Vinn       inn_source injected dc 0
+Vinject    injected   vcm      dc @INJECTED@
 Rinp       inp_source inp 1k
 Rinn       inn_source inn 1k
 Xdac_p     inp plate_p sky130_fd_pr__cap_mim_m3_1 w=21 l=21
