@@ -13,12 +13,15 @@ all: logic
 # Set-up, main job and tests
 # ----------------------------------------------------------------------------
 
-PYTEST_VERSION := 9.0.2
+PYTEST_VERSION  := 9.0.2
+KLAYOUT_VERSION := 0.30.12
 CONFIG         := signoff/sar_adc.toml
 
 .PHONY: setup convert test unit signoff
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest==$(PYTEST_VERSION)
+	$(PYTHON) -c "import klayout.db" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check klayout==$(KLAYOUT_VERSION)
 
 # Eight DC inputs at the typical corner, codes printed
 convert: logic
@@ -65,7 +68,7 @@ CROSSING_CONFIG  := build/crossings/sar_adc.toml
 
 .PHONY: crossings
 crossings: logic
-	$(PYTHON) scripts/crossings.py --config $(CONFIG) --scratch $(CROSSING_CONFIG) $(CROSSING_BENCHES)
+	$(PYTHON) scripts/crossings.py --config $(CONFIG) --scratch $(CROSSING_CONFIG) --jobs 3 $(CROSSING_BENCHES)
 
 # ----------------------------------------------------------------------------
 # Logic synthesis and transistor netlist
@@ -116,9 +119,9 @@ clean-logic:
 # ----------------------------------------------------------------------------
 # Comparator layout
 # ----------------------------------------------------------------------------
-# The drawing script needs the klayout module, which $(PYTHON_EXE) has.
+# The drawing script needs the klayout module, which make setup installs.
 
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(PYTHON)
 LAYOUT_BUILD   := build/layout
 
 .PHONY: layout layout-png

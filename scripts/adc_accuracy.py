@@ -12,6 +12,7 @@ import argparse
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -99,12 +100,18 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/sar_adc.toml")
     args = parser.parse_args(argv)
     root = Path(__file__).resolve().parents[1]
-    passed = True
-    for corner in args.corners:
+
+    def attempt(corner):
         try:
-            lines, ok = run_corner(corner, root, args.config)
+            return run_corner(corner, root, args.config)
         except (AccuracyError, adc_codes.BenchError, subprocess.CalledProcessError, OSError) as error:
-            lines, ok = [f"failed: {error}"], False
+            return [f"failed: {error}"], False
+
+    # one corner a worker, each a base run then a finer one
+    with ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
+        results = list(pool.map(attempt, args.corners))
+    passed = True
+    for corner, (lines, ok) in zip(args.corners, results):
         for line in lines:
             print(f"{corner}: {line}")
         print(f"{corner}: {'unchanged' if ok else 'CHANGED OR FAILED'}")
