@@ -80,7 +80,9 @@ Xloadn outn vdd 0 cmp_load
 
 .control
 set num_threads=1
+* The default reltol moved trip points by up to 3 mV with the time step.
 option klu
+option reltol=1e-4
 save v(outp) v(outn) v(clk) v(vdd)
 
 * Every vector is made before the first analysis, so that it lives in the

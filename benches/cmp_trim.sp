@@ -2,8 +2,8 @@ cmp_trim: comparator trip point at every signed trim code
 * ----------------------------------------------------------------------------
 * cmp_trim.sp  Trip point shift of every trim code
 * ----------------------------------------------------------------------------
-* Each code's trip point is found by bisection over +-80 mV in eleven single
-* strobes, which leaves it within 0.04 mV. Code c >= 0 is trim4 = 0 with
+* Each code's trip point is found by bisection over +-80 mV in thirteen single
+* strobes, which leaves it within 0.01 mV. Code c >= 0 is trim4 = 0 with
 * magnitude c, code c < 0 is trim4 = 1 with magnitude -c. The shift of a code
 * is its trip point less that of code 0, so a positive code must give a
 * positive shift. span_mv is the smaller of shift(+15) and -shift(-15), which
@@ -83,7 +83,9 @@ Xloadn outn vdd 0 cmp_load
 .control
 set num_threads=1
 set unit = "_mv"
+* The default reltol moved trip points by up to 3 mV with the time step.
 option klu
+option reltol=1e-4
 save v(outp) v(outn) v(vdd)
 
 * Every vector is made before the first analysis, so that it lives in the
@@ -149,7 +151,7 @@ while k < 31
   let low  = -0.08
   let high = 0.08
   let step = 0
-  while step < 11
+  while step < 13
     let middle = (low + high)/2
     let half = middle/2
     alter vinp dc = half

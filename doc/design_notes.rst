@@ -176,6 +176,39 @@ slow (Xenable_n, an edge kick on the enable node) and 0.13 V at fast
 enable inverter's PMOS has L = 0.3 um to soften the kick of switch_gate
 above vdd when Xrelease turns off.
 
+2.8 Bottom switch rebuilt at 40 transistors a bit
+-------------------------------------------------
+
+The first cut's switch was 62 transistors a bit with widths written as
+expressions of its weight, which cost 12 s to 20 s of netlist expansion in
+``switch_ron`` alone. It is now one subcircuit a weight with numeric widths,
+39 devices and one MOS capacitor a bit (the dummy 15), and expansion of
+``switch_ron`` takes 5 s to 8 s. The VCM switch is a low-Vt NMOS of
+L = 0.3 um, because at L = 0.15 um body effect left 0.256 V of overdrive at
+slow, and the first cut's PMOS half of that gate carried almost nothing
+there. Four failures were met on the way:
+
+- When up and dn fall as track rises, the VCM request rose before the
+  delayed track arrived, and the MSB's VCM gate reached 1.48 V at slow,
+  moving its plate by 0.17 V. An 18 fF PMOS capacitor on the request node
+  slows its rise, and the VCM gate now stays under 3 mV.
+- Long-channel devices tried for that delay overstressed their own nodes:
+  three L = 0.5 um devices in series pushed an inner node to 2.24 V, and a
+  long device switched by track kicked the request 0.27 V past the rails.
+- An inner node of the VCM gate's NAND4 fell to -0.29 V at fast. In every
+  stack the input that turns its device off first now sits nearest the rail.
+- The first cut's long-channel delay chain in the DAC side overshot the
+  rails by 0.25 V at fast. It is now minimum inverters loaded by 3 um MIM
+  squares.
+
+``switch_ron`` reads 128.6, 148.0 and 125.0 Ohm for the input gates and
+1079.7, 1433.3 and 922.0 Ohm for the MSB's references at tt, slow and fast
+(schematic). ``cdac_step``, run by hand, settles the MSB to 0.25 LSB in
+2.04 ns at slow and 1.26 ns at fast. A reset in the middle of a conversion
+can leave charge on the top plate when the top switch closes before the
+plates reach VCM, which a hand estimate puts at -0.24 V on a VREFN plate. It
+was not simulated.
+
 3. SAR logic
 ============
 
@@ -320,3 +353,67 @@ read 4.10 mV at fast. The plan treats the offset as fixed while the trim
 drifts. With the present comparator all 30 samples are within 3.40 mV, and
 the drift of the offset itself is open.
 
+
+6. Comparator layout
+====================
+
+The comparator and both trim banks are drawn by ``layout/comparator.py``
+with a cross-quad input pair in two rows, lvt dummies at the row ends,
+mirrored banks of identical units in common-centroid order with dummies, and
+one track a net in routing channels between the rows. ``signoff run
+signoff/comparator.toml`` reads 2469.8 um2, no DRC violation in the KLayout
+deck or Magic, an LVS match of 104 devices and 12 ports, and 391.5 fF of
+extracted wiring.
+
+6.1 Asymmetric wiring gave systematic offset
+--------------------------------------------
+
+Each of the following moved the extracted trip point at code 0 by millivolts
+and was mended by drawing the two sides as mirror images:
+
+- The cross-quad puts a drain of each integration node beyond the axis, and
+  unequal tracks left 1.2 fF between integ_p and integ_n (3.2 mV at tt). The
+  tracks now swap at the axis.
+- inp and inn were routed as unrelated nets, so clk coupled 4.7 fF into inn
+  and 0.8 fF into inp (4.8 mV). They are now a mirrored pair.
+- A one-sided spine for run_b beside latch_p gave latch_p 1.9 fF more
+  coupling than latch_n (10.6 mV at tt, 25.7 mV at fast). Every centre net
+  now takes a mirrored pair of spines.
+- The tail_on driver and the tail sat at one end of the centre and the
+  precharge release at the other (4.6 mV at tt). Both are now split to both
+  ends of the centre.
+- clk_b's outermost track lay beside inp, 0.23 fF more than beside inn, which
+  kicked 0.55 mV into the inputs before the decision. The supply now takes
+  the outermost track of each channel.
+
+The extracted offset is now 0.20 mV at tt and 0.74 mV at fast.
+
+6.2 Drawing slips
+-----------------
+
+A metal closing that filled notches merged a via pad of one net with another
+net's stub 95 nm away, so LVS showed every net shorted while DRC stayed
+clean. Gaps are now filled only between pads of one net on one track. Magic's
+LU.2 rule wanted taps within 15 um of the pair's diffusion, and taps were
+added beside the pair. One gate stub per trim unit across a 5 um row added
+about 2 fF to each integration node, so the unit gates are joined by a met1
+bar.
+
+6.3 Extracted comparator too slow at slow
+-----------------------------------------
+
+At ss, 1.62 V and -40 C the extracted comparator leaves 19 of 24 strobes of
+``cmp_decision`` unresolved, with the timed ones at 6.65 ns against 3.68 ns on
+the schematic without its wire loads. clk_b falls 0.39 ns after clk (0.05 ns
+on the schematic), the tail 0.90 ns (0.17 ns), pre_b rises at 1.90 ns
+(0.73 ns) and the latch fires at 5.72 ns (3.36 ns). Two passes cut the wiring
+from 422 fF to 391 fF. Scaling every extracted wiring capacitor gave 4.02 ns
+at 0 %, 4.88 ns at 20 % and 6.06 ns at 50 %, and widening the release, latch,
+clock and tail-enable drivers twofold to threefold at full wiring still left
+10 to 20 strobes unresolved. The channel route cannot reach the roughly
+100 fF that the 5 ns limit needs, and even without wiring the extracted
+devices miss the 4 ns budget. The comparator must become faster at slow and
+its latch, output latch and control block must be placed by hand. Until then
+the comparator is not returned to the converter, and the extracted kickback
+(1.17 mV at fast against 0.28 mV on the schematic) and an edge kick of
+vdd + 0.14 V on Xtail_on_n's gate (clk coupling 6.7 fF into run_b) are open.
