@@ -146,8 +146,9 @@ The following table holds the cases found in the second reading of the plan.
      - serious
      - The first step is held at 3.4 mV or less and the slow span at
        25.5 mV or more.
-     - ``cmp_trim`` prints each step. The check that injects offsets just
-       below each step is pending.
+     - ``cmp_trim`` prints each step; ``offset_injection`` trims offsets
+       injected just below the first three steps and at 8 mV, both signs, at
+       every corner.
    * - S4
      - A ripple wave that starts with the first conversion never puts an
        edge near the sampling instant or the last strobe.
@@ -202,7 +203,9 @@ following table holds the findings.
      - The bootstrap holds its capacitor's bottom plate until the gate line
        has turned Xfollow on (design notes, note 2.7). The comparator fix
        is in its own notes.
-     - ``stress`` (rows stress_voltage and stress_junction) at every corner
+     - ``stress`` (rows stress_voltage and stress_junction) at every corner,
+       and at the crossings by ``make crossings``; stress_voltage is still
+       missed at the bootstrap (listed)
    * - R15
      - The up and dn lines were combinations of registers that change at
        one edge, so dn7 pulsed at the capture edge, and the top plates were
@@ -216,7 +219,9 @@ following table holds the findings.
        peaked at 7.2 mV at ff, 1.98 V, -40 C.
      - serious
      - The bench runs at codes -15, 0 and +15.
-     - ``cmp_kickback`` at fast; ``make crossings``
+     - ``cmp_kickback`` at fast and ``cmp_kickback_cold`` at fast and -40 C;
+       ``make crossings`` (it misses at both hot crossings with 1.62 V,
+       listed)
    * - R17
      - The trim drifts with the pair's I/gm, and each bank bit was one
        device scaled in length, whose end effects weigh eight times more in
@@ -224,8 +229,8 @@ following table holds the findings.
      - serious
      - Banks of identical unit devices; the drift is judged by injected
        offsets.
-     - ``cmp_trim`` at every corner; ``make crossings``; offset_injection
-       (listed in ``signoff/pending`` while not built)
+     - ``cmp_trim`` at every corner; ``make crossings``;
+       ``offset_injection`` at every corner
    * - R18
      - At tt five of sixteen further inputs read 1.0 to 1.2 LSB off.
      - moderate

@@ -83,7 +83,7 @@ def main(argv=None):
         bench, crossing, status, verdicts = job.result()
         if status != 0 or not verdicts:
             passed = False
-            verdicts = verdicts + [f"run failed with exit {status}"]
+            verdicts = verdicts + [f"signoff sim exited with {status}"]
         for verdict in verdicts:
             print(f"| {bench} | {crossing} | {verdict} |")
     return 0 if passed else 1
