@@ -25,7 +25,7 @@
 * Integrating first stage
 * ----------------------------------------------------------------------------
 
-Xinput_p     integ_p inp     tail    vss sky130_fd_pr__nfet_01v8_lvt w=20   l=1    nf=2 ad=2.9  as=5.8  pd=20.58 ps=41.16  $ 20 um2 for 1.7 mV offset sigma, two fingers share the drain
+Xinput_p     integ_p inp     tail    vss sky130_fd_pr__nfet_01v8_lvt w=20   l=1    nf=2 ad=2.9  as=5.8  pd=20.58 ps=41.16  $ 20 um2 for 1.93 mV offset sigma in 40 seeds, two fingers share the drain
 Xinput_n     integ_n inn     tail    vss sky130_fd_pr__nfet_01v8_lvt w=20   l=1    nf=2 ad=2.9  as=5.8  pd=20.58 ps=41.16  $ mirror of Xinput_p
 Xcancel_p    integ_n inp     integ_n vss sky130_fd_pr__nfet_01v8_lvt w=10   l=1    nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16  $ two overlaps of half the width equal one gate-drain overlap of Xinput_p
 Xcancel_n    integ_p inn     integ_p vss sky130_fd_pr__nfet_01v8_lvt w=10   l=1    nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16  $ mirror of Xcancel_p

@@ -15,8 +15,9 @@ otherwise, and name the bench and corner that showed them.
 At full trim with 1 mV of input, ``cmp_decision`` read 4.2 ns at slow against
 a 4 ns budget. The narrow tail starved the pair, and a NOR-based SR latch and
 small latch tails added delay. The tail was widened to 2 um, the SR latch
-was rebuilt from NAND gates and the latch tails were enlarged, which gives
-3.47 ns at slow.
+was rebuilt from NAND gates and the latch tails were enlarged, which gave
+3.63 ns at slow in the first cut's clean-clone run. The revised comparator
+reads 3.92 ns (note 1.11).
 
 1.2 Integration nodes lifted above vdd at the strobe
 ----------------------------------------------------
@@ -26,8 +27,8 @@ integration nodes by 0.2 V to 0.4 V before they fall, which costs 0.5 ns to
 1 ns at slow. With a large trim code the lift differs between the nodes and
 kicks the inputs differentially (3.5 mV peak at fast and code 15 with
 floating 1 pF inputs, about 0.9 mV left at the end of reset). The first cut
-accepts this. A cascode on the pair would remove both effects and is the
-planned fix.
+accepted this. Notes 1.10 and 1.11 give the fix that was built instead of a
+cascode.
 
 1.3 Unit-device trim banks too slow
 -----------------------------------
@@ -90,9 +91,73 @@ trip point at -0.04 mV with its inputs driven through 1 kOhm. The difference
 is the source impedance (the plates float during a decision) and the logic
 switching at the falling edge that strobes the comparator, where the SAR
 register's copy flip-flops are clocked. It is about 0.45 LSB, which the
-rows still absorb with inputs at code centres, and it is open.
-``cmp_trim`` and ``cmp_search`` drive the inputs through a resistor, so
-they do not show it.
+rows still absorb with inputs at code centres. These runs used a 0.5 ns
+maximum step, which steps over the latch's regeneration (note 4.5), so the
+offset is taken as that artefact unless a run with the step control shows it
+again. With the step control every input converts exactly at tt, slow and
+fast (``adc_dc``).
+
+1.10 Integration nodes lifted above vdd at the strobe
+----------------------------------------------------
+
+With the tail held at vdd in reset (note 1.8), the input pair's channel forms
+anew at every strobe, and in saturation the kit's models draw 40 % of that
+charge through the drain, which was the integration node the clock had just
+released. The lighter node lifted most: 2.39 V at fast with code +15 and
+2.51 V with 1.15 V on an input. The precharge is now released by pre_b =
+NOR(clk_b, tail) over about 0.3 ns once the tail has fallen, so the channel
+charge comes from vdd, and the precharge devices are 7.56 um to carry about
+27 fC in 0.1 ns. The nodes now peak at 2.02 V at fast (2.06 V with a large
+input). On the way, a three-device release stack floated to 2.19 V and is
+now two devices, the unselected bit-3 plate rose to 2.07 V at the reset edge
+until its pull-ups were widened, and the NAND output latch's middle node
+fell to -0.21 V when outp rose, so the output latch is now cross-coupled
+inverters set by PMOS from set_b and reset_b. The kit clock buffer of the
+benches still overshoots the clk pin by 0.12 V to 0.14 V at tt and slow.
+
+1.11 Kickback at full trim
+--------------------------
+
+At code +15 the integration nodes fall apart at the trim ratio, and the
+pair's 5 fF gate-drain overlap carries the difference to the floating
+plates. Once the faster node falls below Vg - Vt its input device enters
+triode and draws more charge from its plate: 7.6 mV at ff, 1.98 V, -40 C,
+2.1 mV of it before the latch split. Half-width low-Vt cancel devices, source
+and drain on the opposite node, now match the overlap, and tail_on =
+AND(clk, set_b, reset_b) stops the tail once the latch has decided, so the
+nodes stay out of triode. ``cmp_kickback`` runs codes -15, 0 and +15 with
+both input signs and reads 0.28 mV at fast and 0.14 mV at ff, 1.98 V, -40 C.
+Stop devices in series with the tail cost 20 % of the pair's current per
+10 mV of drop (5.1 ns at slow), so the stop acts on the tail's gate instead,
+and the cancel devices' 10 fF a node was paid for by a tail of 2.4/0.3 um
+(3.92 ns at slow).
+
+1.12 Unit-device trim banks
+---------------------------
+
+Bit i is now 2^i copies of one low-Vt unit of 0.42/0.88 um, 2.1 fF or about
+5.7 % of the 37 fF node, with about 9 % of the node left as off-state
+overlap. Once the lift of note 1.10 was gone, the first step at ff and 27 C
+against the span at slow had under 2 % margin, and regular-Vt units lost
+inversion near the latch threshold at 1.62 V and -40 C. ``cmp_trim`` now
+reads a first step of 3.20 mV at tt and 3.03 mV and 3.32 mV at ss and ff at
+27 C and 1.8 V, and spans of 36.50, 27.36 and 40.00 mV at tt, slow and fast.
+Halving the step of ``cmp_trim`` at tt moved no trip point by more than
+0.02 mV, one bisection bin.
+
+1.13 Trimmed offset lost at fast
+--------------------------------
+
+With the lift gone, the low-Vt latch tails fire after only about 0.35 V of
+fall at ff and 125 C, and the stronger tail raised I/gm at fast from 78 mV to
+87 mV. The latch's mismatch referred to the input grew: a 10 % latch-tail
+mismatch moves the trip point by -5.2 mV at fast against -1.7 mV at 27 C
+(the first cut gave -1.7 mV and -0.9 mV). ``cmp_search`` over 10 seeds reads
+2.85 mV at tt, 2.77 mV at slow and 14.10 mV at fast, with 9 of 10 seeds over
+4 mV. Regular-Vt latch tails cut the shift to -0.2 mV but took the decision at
+slow to 6.0 ns, and the first cut's tail or narrower latch tails barely
+helped (-5.0 mV and -4.4 mV). The latch threshold and the first stage's gain
+need another iteration, and the row stands in ``signoff/pending``.
 
 2. DAC and switches
 ===================

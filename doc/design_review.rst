@@ -53,8 +53,12 @@ The following table holds the first review's findings.
      - A switch tail puts the pair in moderate inversion, so the trim
        drifts by -37 % and +66 % over temperature.
      - serious
-     - A narrow clocked tail keeps the pair in weak inversion.
-     - ``cmp_bias`` at every corner, ``cmp_search`` with 10 seeds
+     - A narrow clocked tail was to keep the pair in weak inversion. That was
+       not what was built: weak inversion at L = 1 um does not integrate in
+       time at slow, so the pair runs in moderate inversion (I/gm 48 mV to
+       87 mV) and the trim's drift is judged by injected offsets.
+     - ``cmp_bias`` at every corner, ``cmp_search`` with 10 seeds,
+       ``offset_injection`` at every corner
    * - R5
      - A 10 um top switch leaks 0.3 nA to 1 nA at fast and droops a
        full-scale residue by 10 mV to 30 mV.

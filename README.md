@@ -46,11 +46,20 @@ layout rows, and none from the model.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
+| Trim span each way (`cmp_trim.span_mv`) | >= 25 mV | 36.50 | 27.36 | 40.00 | cmp_trim |
+| First trim step at 27 C, 1.8 V (`cmp_trim.shift_p01_mv`) | <= 3.4 mV (budget) | 3.20 | 3.03 (ss) | 3.32 (ff) | cmp_trim --at |
+| Trimmed offset, worst of 10 seeds (`cmp_search.trimmed_offset_mv`) | <= 4 mV | 2.85 | 2.77 | **14.10** | cmp_search |
+| Untrimmed offset, worst of 10 seeds (`cmp_search.untrimmed_offset_mv`) | reported | 5.35 | 3.48 | 20.5 | cmp_search |
+| Decision time, 1 mV at full trim (`cmp_decision.decision_ns`) | <= 5 ns at slow | 2.02 | 3.92 | 1.31 | cmp_decision |
+| Comparator noise, estimate from .noise (`cmp_noise.noise_mv`) | <= 0.5 mV (stretch) | 0.201 | 0.138 | 0.297 | cmp_noise |
+| I/gm of the input pair (`cmp_bias.i_over_gm_mv`) | printed (own) | 64.9 | 48.1 | 86.9 | cmp_bias |
+| Kickback at codes -15, 0, +15 (`cmp_kickback.kickback_mv`) | <= 1 mV at fast (own) | 0.18 | 0.11 | 0.28 | cmp_kickback |
 | Eight DC inputs (`adc_dc.code_error_lsb`) | <= 1 LSB | 0 | 0 | 0 | adc_dc |
 | Unresolved strobes (`adc_dc.unresolved_strobes`) | 0 (own) | 0 | 24 | 0 | adc_dc |
 | Wrong decisions (`adc_dc.wrong_decisions`) | 0 (own) | 0 | 0 | 0 | adc_dc |
 | DAC line glitches (`adc_dc.dac_glitches`) | 0 (own) | 0 | 0 | 0 | adc_dc |
 | Power at 5 MS/s (`adc_dc.power_uw`) | <= 400 uW at tt | 81.7 | 68.6 | 146.0 | adc_dc |
+| Code shift under ripple (`adc_ripple.code_shift_lsb`) | <= 1 LSB | | | 0 | adc_ripple |
 | Input gates of one side (`switch_ron.gate_ron_ohm`) | <= 2000 Ohm (own) | 128.6 | 148.0 | 125.0 | switch_ron |
 | MSB reference switches (`switch_ron.reference_ron_ohm`) | <= 2000 Ohm (own) | 1079.7 | 1433.3 | 922.0 | switch_ron |
 | Top switch (`switch_ron.top_ron_ohm`) | <= 3000 Ohm (own) | 314.3 | 485.7 | 286.7 | switch_ron |
@@ -58,12 +67,14 @@ layout rows, and none from the model.
 | Device stress, worst over vdd (`stress.overstress_v`) | <= 0.1 V (own) | 0.103 | 0.342 | 0.103 | stress |
 | Junction forward bias (`stress.forward_bias_v`) | <= 0.3 V (own) | 0.125 | 0.135 | 0.148 | stress |
 | Offset left by the search on injected offsets (`offset_injection.residual_mv`) | <= 4 mV (own) | 2.93 | | | offset_injection |
+| Kickback at fast and -40 C (`cmp_kickback_cold`) | <= 1 mV (own) | | | 0.14 | cmp_kickback --at |
 | Comparator area, drawn (`comparator.area_um2`) | <= 2500 um2 | 2469.8 | | | signoff run comparator |
 
-The comparator rows (trim span, trimmed offset, decision time, noise,
-kickback and I/gm) are those of the comparator as revised in this round and
-are given in `doc/design_notes.rst`, section 1, with their runs. The SNDR and
-model rows have no model yet.
+The comparator figures are from single-bench runs of the comparator as
+revised in this round (design notes, notes 1.10 to 1.13). Its trimmed
+offset at fast (14.10 mV) is a regression of this round, caused by its
+low-Vt latch tails, and stands in `signoff/pending`. The SNDR and model rows
+have no model yet.
 
 Every converter figure above comes from decks that put a breakpoint every
 0.25 ns for 2.5 ns after each falling clock edge, with a 0.5 ns maximum step
@@ -129,7 +140,24 @@ netlist and saves about 125 s in each of its second and third runs. One trim
 search takes about 2 CPU-minutes, so `cmp_search` (10 seeds) and
 `offset_injection` (8 searches) at three corners add about 100 CPU-minutes.
 
-Numerical accuracy (`make accuracy`): see the table below once recorded.
+Numerical accuracy. `make accuracy` was run once on the commit that
+recorded it. Each corner's `adc_dc` ran again from signoff's own deck with
+tmax and fine_step halved (0.25 ns and 0.125 ns, the breakpoint window kept
+at 2.5 ns) and reltol = 1e-5. The following table gives the result
+(schematic).
+
+| Corner | Codes, both runs | Codes moved | Unresolved, wrong, glitches (base and finer) |
+|---|---|---|---|
+| tt | 10 45 80 115 140 175 210 245 | 0 | 0, 0, 0 and 0, 0, 0 |
+| fast | 10 45 80 115 140 175 210 245 | 0 | 0, 0, 0 and 0, 0, 0 |
+| slow | 10 45 80 115 140 175 210 245 (base only) | not compared | 24, 0, 0 (base) |
+
+At slow the first run of the target stopped after the base run, because
+signoff sim exits 1 on the missed dc_unresolved row (the script now judges
+the base run by its records instead). The finer run started by hand was
+stopped at 322 ns of 1780 ns after 12 minutes, to leave the machine to the CI
+run, so the slow corner has no comparison yet. The finer runs at tt and fast
+took about 50 minutes of wall time each on a loaded machine.
 
 ## 5. Open items
 
