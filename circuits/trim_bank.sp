@@ -2,7 +2,7 @@
 * trim_bank.sp  Binary bank of unit NMOS capacitors on one node
 * ----------------------------------------------------------------------------
 * A set and selected bit drives the source and drain of its units low, which
-* inverts their channels and adds 2.1 fF a unit to the node, 5.7 % of its 37 fF.
+* inverts their channels and adds about 2.4 fF a unit to the node.
 * Off, the units see vdd on both sides and keep only their overlap, so the
 * unit is a minimum-width device whose length sets its share of the node.
 * Low-Vt units stay inverted down to the latch threshold at 1.62 V and -40 C,
@@ -43,24 +43,24 @@ Xnand3_nb stack3 sel  vss    vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 a
 * Unit capacitors, gate on the node, bit i has 2^i units
 * ----------------------------------------------------------------------------
 
-Xcap0_0 drive0 node drive0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 5.7 % of the node, first step 3.3 mV at fast and 27 C
+Xcap0_0 drive0 node drive0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ first step 3.38 mV at ff, 27 C and 1.8 V against a span of 26.07 mV at slow
 
-Xcap1_0 drive1 node drive1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap1_1 drive1 node drive1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap1_0 drive1 node drive1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap1_1 drive1 node drive1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
 
-Xcap2_0 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap2_1 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap2_2 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap2_3 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap2_0 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap2_1 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap2_2 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap2_3 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
 
-Xcap3_0 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_1 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_2 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_3 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_4 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_5 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_6 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_7 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.88 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap3_0 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap3_1 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap3_2 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap3_3 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap3_4 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap3_5 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap3_6 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap3_7 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
 
 * ----------------------------------------------------------------------------
 * Wire loads

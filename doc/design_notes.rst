@@ -159,6 +159,41 @@ slow to 6.0 ns, and the first cut's tail or narrower latch tails barely
 helped (-5.0 mV and -4.4 mV). The latch threshold and the first stage's gain
 need another iteration, and the row stands in ``signoff/pending``.
 
+1.14 Latch tails leaked and mismatched at 125 C
+-----------------------------------------------
+
+A scratch deck outside the project's benches (a 20 mV gate shift on one
+device at a time, bisection at ff, 27 C and 1.8 V and at ff, 125 C and
+1.98 V) found the latch
+tails behind note 1.13: 20 mV on one 2.5/0.35 um low-Vt tail moved the trip
+point by 3.4 mV at 27 C and 9.9 mV at 125 C, because the short tails conduct
+before the integration nodes have fallen and the latch decides on a first
+stage with a gain of about 2. Over 20 mismatch seeds of the same deck the trip point moved
+from 27 C to 125 C by 5.2 mV rms. Longer tails (0.7 um, same width) cut the
+shift to 0.8 mV rms and the per-device sensitivity at 125 C to 2.6 mV per
+20 mV, and regular-Vt tails needed the nodes to fall to 0.32 V at ss and
+-40 C. The longer tails fire later at slow, so the pair went to L = 0.5 um
+(twice the current in weak inversion), the tail to 4.8 um and the release
+pull-ups to 1.68 um, which gave 3.5 ns from clock to output for 1 mV at code
+0 at ss, 1.62 V, -40 C (3.4 ns before). The larger node took the span at slow
+to 23.9 mV, and the trim unit went to 0.42/1.0 um: first step 3.38 mV at ff,
+27 C and 1.8 V, span 26.07 mV at slow. ``cmp_search`` then read 2.93 mV,
+2.38 mV and 5.98 mV at tt, slow and fast (10 seeds, 2 over 4 mV at fast). The
+search keeps the largest correction that does not overshoot, so the residual
+at 27 C already reaches one step (3.4 mV at ff), which leaves 0.6 mV for
+every drift to 125 C. The row stays open.
+
+1.15 Wider tail raised the kick at full trim
+--------------------------------------------
+
+A 7.2 um tail read 1.75 mV of kick at fast at code +15, and the first cut's
+2.4 um tail 0.27 mV. The kick comes after the decision: the stronger tail
+keeps pulling the faster node into the pair's triode region until tail_on
+falls. A 4.8 um tail with a 1.26 um tail_on pull-down reads 0.82 mV at
+fast. At 1.62 V and 125 C the kick is 2.67 mV at ff and 2.04 mV at ss (``signoff sim``
+of ``cmp_kickback`` with ``--at``), where the latch fires after
+about 0.9 V of fall and the tail stops too late.
+
 2. DAC and switches
 ===================
 
@@ -199,6 +234,16 @@ now drives the gates that it fed.
 The cascode in the gate-line pull-down saw 2.06 V across drain and source
 in hold, because the pull-down was as strong as the cascode. The cascode was
 doubled to 4 um, which gives 1.47 V.
+
+Later, at slow with vin at 1.15 V, the cascode read 0.34 V over vdd at the
+end of tracking: hold turned Xreset on together with Xbottom, so gate_low
+fell to 0.57 V while the boost capacitor still held the gate line at 2.54 V.
+Turning Xreset on through NOR(track, boost_bottom), once the capacitor was
+down, left the gate line high while the bottom plate fell, and Xtie pulled
+switch_gate down with the plate, so Xconnect stayed on: Xfollow saw 2.03 V
+from gate to source and Xconnect's drain 0.50 V of forward bias into its
+well at slow (0.33 V and 0.47 V at fast). That change was taken back, and
+the row stays open at 0.34 V.
 
 2.6 Top-plate droop from the comparator, not the switch
 -------------------------------------------------------
@@ -482,3 +527,17 @@ its latch, output latch and control block must be placed by hand. Until then
 the comparator is not returned to the converter, and the extracted kickback
 (1.17 mV at fast against 0.28 mV on the schematic) and an edge kick of
 vdd + 0.14 V on Xtail_on_n's gate (clk coupling 6.7 fF into run_b) are open.
+
+With the comparator of notes 1.14 and 1.15 the drawing measures 2366 um2 and
+389 fF of wiring, and 20 of 24 strobes stay unresolved at slow. A placement
+with the latch on the axis of the two upper rows, the control logic split to
+either side and the latch spines kept 1.4 um from every other spine cut the
+latch nodes from 17.9 fF to 7.4 fF and 8.0 fF of wiring. The control nets
+grew (tail 39 fF, run_b 34 fF, clk_b 27 fF), the integration nodes stayed at
+22 fF because their spines cross the bank-bit channel, the asymmetric latch
+tracks raised the systematic offset from 0.35 mV to 1.21 mV at tt, and the
+strobes at slow still did not resolve. That placement was not kept. The next
+one should put the tail and its release device in the pair rows, give the
+centre nets a single spine on the axis, place the precharge beside the latch
+tails and keep the bank bits out of the channels that the integration nodes
+cross.

@@ -18,22 +18,22 @@ import klayout.db as db
 
 DEVICES = {
     # role             kind    w      l      fingers     netlist devices
-    "input":         ("nlvt",  20.0,  1.0,   4),      # Xinput_n, Xinput_p
-    "cancel":        ("nlvt",  10.0,  1.0,   2),      # Xcancel_n, Xcancel_p
-    "tail":          ("n",     2.4,   0.3,   2),      # Xtail
+    "input":         ("nlvt",  20.0,  0.5,   4),      # Xinput_n, Xinput_p
+    "cancel":        ("nlvt",  10.0,  0.5,   2),      # Xcancel_n, Xcancel_p
+    "tail":          ("n",     4.8,   0.3,   2),      # Xtail
     "tail_pre":      ("p",     0.42,  0.15,  1),      # Xtail_pre
     "precharge":     ("p",     7.56,  0.15,  4),      # Xprecharge_n, Xprecharge_p
-    "release_pa":    ("p",     0.84,  0.15,  1),      # Xrelease_pa
-    "release_pb":    ("p",     0.84,  0.15,  1),      # Xrelease_pb
+    "release_pa":    ("p",     1.68,  0.15,  1),      # Xrelease_pa
+    "release_pb":    ("p",     1.68,  0.15,  1),      # Xrelease_pb
     "release_na":    ("n",     0.42,  0.15,  1),      # Xrelease_na
     "release_nb":    ("n",     1.0,   0.15,  1),      # Xrelease_nb
     "run_p":         ("p",     0.42,  0.15,  1),      # Xrun_pa, Xrun_pb, Xrun_pc
     "run_n":         ("n",     1.0,   0.15,  1),      # Xrun_na, Xrun_nb, Xrun_nc
-    "tail_on_n":     ("n",     0.42,  0.15,  1),      # Xtail_on_n
+    "tail_on_n":     ("n",     1.26,  0.15,  1),      # Xtail_on_n
     "tail_on_p":     ("p",     1.68,  0.15,  2),      # Xtail_on_p
     "clock_n":       ("n",     0.42,  0.15,  1),      # Xclock_n
     "clock_p":       ("p",     0.84,  0.15,  2),      # Xclock_p
-    "latch_tail":    ("plvt",  2.5,   0.35,  1),      # Xlatch_tail_n, Xlatch_tail_p
+    "latch_tail":    ("plvt",  2.5,   0.7,   1),      # Xlatch_tail_n, Xlatch_tail_p
     "latch_p":       ("plvt",  1.0,   0.35,  1),      # Xlatch_pn, Xlatch_pp
     "latch_n":       ("n",     0.5,   0.15,  1),      # Xlatch_nn, Xlatch_np
     "reset":         ("n",     0.42,  0.15,  1),      # Xreset_n, Xreset_p
@@ -57,7 +57,7 @@ DEVICES = {
 # Trim capacitor unit (Xcap*) and the number of units in bits 0 to 3
 CAP_KIND  = "nlvt"
 CAP_W     = 0.42
-CAP_L     = 0.88
+CAP_L     = 1.0
 CAP_UNITS = (1, 2, 4, 8)
 
 # ----------------------------------------------------------------------------

@@ -46,19 +46,19 @@ layout rows, and none from the model.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Trim span each way (`cmp_trim.span_mv`) | >= 25 mV | 36.50 | 27.36 | 40.00 | cmp_trim |
-| First trim step at 27 C, 1.8 V (`cmp_trim.shift_p01_mv`) | <= 3.4 mV (budget) | 3.20 | 3.03 (ss) | 3.32 (ff) | cmp_trim --at |
-| Trimmed offset, worst of 10 seeds (`cmp_search.trimmed_offset_mv`) | <= 4 mV | 2.85 | 2.77 | **14.10** | cmp_search |
-| Untrimmed offset, worst of 10 seeds (`cmp_search.untrimmed_offset_mv`) | reported | 5.35 | 3.48 | 20.5 | cmp_search |
-| Decision time, 1 mV at full trim (`cmp_decision.decision_ns`) | <= 5 ns at slow | 2.02 | 3.92 | 1.31 | cmp_decision |
-| Comparator noise, estimate from .noise (`cmp_noise.noise_mv`) | <= 0.5 mV (stretch) | 0.201 | 0.138 | 0.297 | cmp_noise |
-| I/gm of the input pair (`cmp_bias.i_over_gm_mv`) | printed (own) | 64.9 | 48.1 | 86.9 | cmp_bias |
-| Kickback at codes -15, 0, +15 (`cmp_kickback.kickback_mv`) | <= 1 mV at fast (own) | 0.18 | 0.11 | 0.28 | cmp_kickback |
+| Trim span each way (`cmp_trim.span_mv`) | >= 25 mV | 35.57 | 26.07 | 45.66 | cmp_trim |
+| First trim step at 27 C, 1.8 V (`cmp_trim.shift_p01_mv`) | <= 3.4 mV (budget) | 3.16 | 2.95 (ss) | 3.38 (ff) | cmp_trim --at |
+| Trimmed offset, worst of 10 seeds (`cmp_search.trimmed_offset_mv`) | <= 4 mV | 2.93 | 2.38 | **5.98** | cmp_search |
+| Untrimmed offset, worst of 10 seeds (`cmp_search.untrimmed_offset_mv`) | reported | 5.35 | 4.10 | 9.96 | cmp_search |
+| Decision time, 1 mV at full trim (`cmp_decision.decision_ns`) | <= 5 ns at slow | 1.94 | 4.18 | 1.27 | cmp_decision |
+| Comparator noise, estimate from .noise (`cmp_noise.noise_mv`) | <= 0.5 mV (stretch) | 0.160 | 0.114 | 0.221 | cmp_noise |
+| I/gm of the input pair (`cmp_bias.i_over_gm_mv`) | printed (own) | 59.2 | 43.7 | 80.4 | cmp_bias |
+| Kickback at codes -15, 0, +15 (`cmp_kickback.kickback_mv`) | <= 1 mV at fast (own) | 0.35 | 0.09 | 0.79 | cmp_kickback |
 | Eight DC inputs (`adc_dc.code_error_lsb`) | <= 1 LSB | 0 | 0 | 0 | adc_dc |
-| Unresolved strobes (`adc_dc.unresolved_strobes`) | 0 (own) | 0 | 24 | 0 | adc_dc |
+| Unresolved strobes (`adc_dc.unresolved_strobes`) | 0 (own) | 0 | 22 | 0 | adc_dc |
 | Wrong decisions (`adc_dc.wrong_decisions`) | 0 (own) | 0 | 0 | 0 | adc_dc |
 | DAC line glitches (`adc_dc.dac_glitches`) | 0 (own) | 0 | 0 | 0 | adc_dc |
-| Power at 5 MS/s (`adc_dc.power_uw`) | <= 400 uW at tt | 81.7 | 68.6 | 146.0 | adc_dc |
+| Power at 5 MS/s (`adc_dc.power_uw`) | <= 400 uW at tt | 89.0 | 70.1 | 146.4 | adc_dc |
 | Code shift under ripple (`adc_ripple.code_shift_lsb`) | <= 1 LSB | 0 (a) | 0 (a) | 0 | adc_ripple |
 | Input gates of one side (`switch_ron.gate_ron_ohm`) | <= 2000 Ohm (own) | 128.6 | 148.0 | 125.0 | switch_ron |
 | MSB reference switches (`switch_ron.reference_ron_ohm`) | <= 2000 Ohm (own) | 1079.7 | 1433.3 | 922.0 | switch_ron |
@@ -66,20 +66,22 @@ layout rows, and none from the model.
 | Top-plate droop over 19 ns (`top_leak.droop_mv`) | <= 1 mV at fast (own) | | | 0.0046 | top_leak |
 | Device stress, worst over vdd (`stress.overstress_v`) | <= 0.1 V (own) | 0.103 | 0.342 | 0.103 | stress |
 | Junction forward bias (`stress.forward_bias_v`) | <= 0.3 V (own) | 0.125 | 0.135 | 0.148 | stress |
-| Offset left by the search on injected offsets (`offset_injection.residual_mv`) | <= 4 mV (own) | 2.93 | 3.87 | 3.09 | offset_injection |
-| Kickback at fast and -40 C (`cmp_kickback_cold`) | <= 1 mV (own) | | | 0.14 | cmp_kickback --at |
-| Comparator area, drawn (`comparator.area_um2`) | <= 2500 um2 | 2469.8 | | | signoff run comparator |
+| Offset left by the search on injected offsets (`offset_injection.residual_mv`) | <= 4 mV (own) | 2.93 (a) | 3.87 (a) | 2.93 | offset_injection |
+| Kickback at fast and -40 C (`cmp_kickback_cold`) | <= 1 mV (own) | | | 0.10 | cmp_kickback --at |
+| Comparator area, drawn (`comparator.area_um2`) | <= 2500 um2 | 2366.3 | | | signoff run comparator |
 
-(a) From the clean-clone CI run of commit 754850c, whose rising-edge and
-clean runs had finished when this was written; the fast corner's full run is
-a `signoff sim` of the same circuits. The offset_injection figures are from
-that CI run too.
+(a) From the clean-clone CI run of commit 754850c, with the previous
+comparator, whose rising-edge and clean runs had finished when this was
+written; the fast corner's full run is a `signoff sim` of the same circuits.
+The offset_injection figures marked (a) are from that run and that
+comparator too.
 
-The comparator figures are from single-bench runs of the comparator as
-revised in this round (design notes, notes 1.10 to 1.13). Its trimmed
-offset at fast (14.10 mV) is a regression of this round, caused by its
-low-Vt latch tails, and stands in `signoff/pending`. The SNDR and model rows
-have no model yet.
+The comparator figures are from single-bench runs of the comparator with
+0.7 um latch tails, a 0.5 um input pair and a 0.42/1.0 um trim unit (design
+notes, notes 1.14 and 1.15), and the `adc_dc` figures are from `signoff sim`
+runs with that comparator. Its trimmed offset at fast (5.98 mV, 2 of 10 seeds
+over 4 mV, down from 14.10 mV) stands in `signoff/pending`. The SNDR and
+model rows have no model yet.
 
 Every converter figure above comes from decks that put a breakpoint every
 0.25 ns for 2.5 ns after each falling clock edge, with a 0.5 ns maximum step
@@ -90,9 +92,9 @@ accuracy` reruns `adc_dc` at tt, slow and fast with both steps halved and
 reltol = 1e-5 and compares the codes and strobe figures; its result is in
 section 4.
 
-At slow the comparator takes 2.3 ns to 4.3 ns from the strobe to its output
-(4.3 ns at a 4.4 mV residue), so 24 of 64 strobes still show the previous
-decision 3 ns after the strobe. Every captured bit agrees with its residue
+At slow the comparator takes up to about 4.3 ns from the strobe to its
+output (4.18 ns for 1 mV at full trim), so 22 of 64 strobes still show the
+previous decision 3 ns after the strobe. Every captured bit agrees with its residue
 and every code is exact, so this is the comparator's speed at slow against
 the 3 ns window, and it is listed.
 
@@ -146,7 +148,8 @@ search takes about 2 CPU-minutes, so `cmp_search` (10 seeds) and
 `offset_injection` (8 searches) at three corners add about 100 CPU-minutes.
 
 Numerical accuracy. `make accuracy` was run once on the commit that
-recorded it. Each corner's `adc_dc` ran again from signoff's own deck with
+recorded it, with the previous comparator, and has not been run again since
+the comparator changed (design notes, note 1.14). Each corner's `adc_dc` ran again from signoff's own deck with
 tmax and fine_step halved (0.25 ns and 0.125 ns, the breakpoint window kept
 at 2.5 ns) and reltol = 1e-5. The following table gives the result
 (schematic).
