@@ -17,7 +17,8 @@ a 4 ns budget. The narrow tail starved the pair, and a NOR-based SR latch and
 small latch tails added delay. The tail was widened to 2 um, the SR latch
 was rebuilt from NAND gates and the latch tails were enlarged, which gave
 3.63 ns at slow in the first cut's clean-clone run. The revised comparator
-reads 3.92 ns (note 1.11).
+reads 3.92 ns (note 1.11), and 4.18 ns with the longer latch tails of
+note 1.14.
 
 1.2 Integration nodes lifted above vdd at the strobe
 ----------------------------------------------------
