@@ -59,22 +59,22 @@ layout rows, and none from the model.
 | Wrong decisions (`adc_dc.wrong_decisions`) | 0 (own) | 0 | 0 | 0 | adc_dc |
 | DAC line glitches (`adc_dc.dac_glitches`) | 0 (own) | 0 | 0 | 0 | adc_dc |
 | Power at 5 MS/s (`adc_dc.power_uw`) | <= 400 uW at tt | 89.0 | 70.1 | 146.4 | adc_dc |
-| Code shift under ripple (`adc_ripple.code_shift_lsb`) | <= 1 LSB | 0 (a) | 0 (a) | 0 | adc_ripple |
+| Code shift under ripple (`adc_ripple.code_shift_lsb`) | <= 1 LSB | 0 (a) | 0 (a) | 0 (a) | adc_ripple |
 | Input gates of one side (`switch_ron.gate_ron_ohm`) | <= 2000 Ohm (own) | 128.6 | 148.0 | 125.0 | switch_ron |
 | MSB reference switches (`switch_ron.reference_ron_ohm`) | <= 2000 Ohm (own) | 1079.7 | 1433.3 | 922.0 | switch_ron |
 | Top switch (`switch_ron.top_ron_ohm`) | <= 3000 Ohm (own) | 314.3 | 485.7 | 286.7 | switch_ron |
 | Top-plate droop over 19 ns (`top_leak.droop_mv`) | <= 1 mV at fast (own) | | | 0.0046 | top_leak |
 | Device stress, worst over vdd (`stress.overstress_v`) | <= 0.1 V (own) | 0.103 | 0.342 | 0.103 | stress |
 | Junction forward bias (`stress.forward_bias_v`) | <= 0.3 V (own) | 0.125 | 0.135 | 0.148 | stress |
-| Offset left by the search on injected offsets (`offset_injection.residual_mv`) | <= 4 mV (own) | 2.93 (a) | 3.87 (a) | 2.93 | offset_injection |
+| Offset left by the search on injected offsets (`offset_injection.residual_mv`) | <= 4 mV (own) | 2.93 (a) | 3.48 (a) | 2.93 (a) | offset_injection |
 | Kickback at fast and -40 C (`cmp_kickback_cold`) | <= 1 mV (own) | | | 0.10 | cmp_kickback --at |
 | Comparator area, drawn (`comparator.area_um2`) | <= 2500 um2 | 2366.3 | | | signoff run comparator |
 
-(a) From the clean-clone CI run of commit 754850c, with the previous
-comparator, whose rising-edge and clean runs had finished when this was
-written; the fast corner's full run is a `signoff sim` of the same circuits.
-The offset_injection figures marked (a) are from that run and that
-comparator too.
+(a) From the clean-clone CI run of commit 1606bd0 (`.ci/run` with an empty
+HOME, 63 minutes of wall time on this eight-core machine). The rows that
+it shares with the single-bench runs above read the same figures. Under ripple at slow
+69 strobes of the three runs are unresolved 3 ns after the strobe, with every
+captured bit right (`signoff/pending`).
 
 The comparator figures are from single-bench runs of the comparator with
 0.7 um latch tails, a 0.5 um input pair and a 0.42/1.0 um trim unit (design
