@@ -2,7 +2,7 @@
 * trim_bank.sp  Binary bank of unit NMOS capacitors on one node
 * ----------------------------------------------------------------------------
 * A set and selected bit drives the source and drain of its units low, which
-* inverts their channels and adds about 2.4 fF a unit to the node.
+* inverts their channels and adds each unit's channel capacitance to the node.
 * Off, the units see vdd on both sides and keep only their overlap, so the
 * unit is a minimum-width device whose length sets its share of the node.
 * Low-Vt units stay inverted down to the latch threshold at 1.62 V and -40 C,

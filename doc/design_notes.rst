@@ -165,35 +165,33 @@ need another iteration, and the row stands in ``signoff/pending``.
 
 A scratch deck outside the project's benches (a 20 mV gate shift on one
 device at a time, bisection at ff, 27 C and 1.8 V and at ff, 125 C and
-1.98 V) found the latch
-tails behind note 1.13: 20 mV on one 2.5/0.35 um low-Vt tail moved the trip
-point by 3.4 mV at 27 C and 9.9 mV at 125 C, because the short tails conduct
-before the integration nodes have fallen and the latch decides on a first
-stage with a gain of about 2. Over 20 mismatch seeds of the same deck the trip point moved
-from 27 C to 125 C by 5.2 mV rms. Longer tails (0.7 um, same width) cut the
-shift to 0.8 mV rms and the per-device sensitivity at 125 C to 2.6 mV per
-20 mV, and regular-Vt tails needed the nodes to fall to 0.32 V at ss and
--40 C. The longer tails fire later at slow, so the pair went to L = 0.5 um
-(twice the current in weak inversion), the tail to 4.8 um and the release
-pull-ups to 1.68 um, which gave 3.5 ns from clock to output for 1 mV at code
-0 at ss, 1.62 V, -40 C (3.4 ns before). The larger node took the span at slow
-to 23.9 mV, and the trim unit went to 0.42/1.0 um: first step 3.38 mV at ff,
-27 C and 1.8 V, span 26.07 mV at slow. ``cmp_search`` then read 2.93 mV,
-2.38 mV and 5.98 mV at tt, slow and fast (10 seeds, 2 over 4 mV at fast). The
-search keeps the largest correction that does not overshoot, so the residual
-at 27 C already reaches one step (3.4 mV at ff), which leaves 0.6 mV for
-every drift to 125 C. The row stays open.
+1.98 V) found the latch tails behind note 1.13: 20 mV on one 2.5/0.35 um low-Vt
+tail moved the trip point by 3.4 mV at 27 C and 9.9 mV at 125 C, because the
+short tails conduct before the integration nodes have fallen and the latch
+decides on a first stage with a gain of about 2. Over 20 mismatch seeds of
+the same deck the trip point moved from 27 C to 125 C by 5.2 mV rms. Longer
+tails (0.7 um, same width) cut the shift to 0.8 mV rms and the per-device
+sensitivity at 125 C to 2.6 mV per 20 mV, and regular-Vt tails needed the
+nodes to fall to 0.32 V at ss and -40 C. The longer tails fire later at slow,
+so the pair went to L = 0.5 um (twice the current in weak inversion), the
+tail to 4.8 um and the release pull-ups to 1.68 um, which gave 3.5 ns from
+clock to output for 1 mV at code 0 at ss, 1.62 V, -40 C (3.4 ns before). The
+larger node took the span at slow to 23.9 mV, and the trim unit went to
+0.42/1.0 um: first step 3.38 mV at ff, 27 C and 1.8 V, span 26.07 mV at slow.
+``cmp_search`` then read 2.93 mV, 2.38 mV and 5.98 mV at tt, slow and fast
+(10 seeds, 2 over 4 mV at fast). The search keeps the largest correction that
+does not overshoot, so the residual at 27 C already reaches one step (3.4 mV
+at ff), which leaves 0.6 mV for every drift to 125 C. The row stays open.
 
 1.15 Wider tail raised the kick at full trim
 --------------------------------------------
 
-A 7.2 um tail read 1.75 mV of kick at fast at code +15, and the first cut's
-2.4 um tail 0.27 mV. The kick comes after the decision: the stronger tail
-keeps pulling the faster node into the pair's triode region until tail_on
-falls. A 4.8 um tail with a 1.26 um tail_on pull-down reads 0.82 mV at
-fast. At 1.62 V and 125 C the kick is 2.67 mV at ff and 2.04 mV at ss (``signoff sim``
-of ``cmp_kickback`` with ``--at``), where the latch fires after
-about 0.9 V of fall and the tail stops too late.
+A 7.2 um tail read 1.75 mV of kick at fast at code +15, and a 2.4 um tail, as
+before, 0.27 mV. The kick comes after the decision: the stronger tail keeps
+pulling the faster node into the pair's triode region until tail_on falls. A
+4.8 um tail with a 1.26 um tail_on pull-down reads 0.79 mV at fast. At 1.62 V
+and 125 C the kick is 2.64 mV at ff and 2.02 mV at ss (``make crossings``),
+where the latch fires after about 0.9 V of fall and the tail stops too late.
 
 2. DAC and switches
 ===================
