@@ -470,9 +470,10 @@ The comparator and both trim banks are drawn by ``layout/comparator.py``
 with a cross-quad input pair in two rows, lvt dummies at the row ends,
 mirrored banks of identical units in common-centroid order with dummies, and
 one track a net in routing channels between the rows. ``signoff run
-signoff/comparator.toml`` reads 2469.8 um2, no DRC violation in the KLayout
+signoff/comparator.toml`` read 2469.8 um2, no DRC violation in the KLayout
 deck or Magic, an LVS match of 104 devices and 12 ports, and 391.5 fF of
-extracted wiring.
+extracted wiring. With the sizes of note 1.14 it reads 2366.3 um2 and 389 fF,
+still DRC clean with an LVS match.
 
 6.1 Asymmetric wiring gave systematic offset
 --------------------------------------------
