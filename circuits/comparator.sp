@@ -25,14 +25,14 @@
 * Integrating first stage
 * ----------------------------------------------------------------------------
 
-Xinput_p     integ_p inp     tail    vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=2 ad=2.9  as=5.8  pd=20.58 ps=41.16  $ wide and short for current in weak inversion at slow, 10 um2 for 3 mV offset sigma over 20 seeds at ff and 27 C, within the trim span
-Xinput_n     integ_n inn     tail    vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=2 ad=2.9  as=5.8  pd=20.58 ps=41.16  $ mirror of Xinput_p
+Xinput_p     integ_p inp     tail    vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4 ad=2.9  as=4.35  pd=21.16 ps=31.74  $ wide and short for current in weak inversion at slow, 10 um2 for 3 mV offset sigma over 20 seeds at ff and 27 C; four 5 um fingers as drawn, 0.35 ns slower at slow than the 10 um bin
+Xinput_n     integ_n inn     tail    vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4 ad=2.9  as=4.35  pd=21.16 ps=31.74  $ mirror of Xinput_p
 Xcancel_p    integ_n inp     integ_n vss sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16  $ two overlaps of half the width equal one gate-drain overlap of Xinput_p
 Xcancel_n    integ_p inn     integ_p vss sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16  $ mirror of Xcancel_p
 Xtail        tail    tail_on vss     vss sky130_fd_pr__nfet_01v8     w=4.8  l=0.3  nf=2 ad=0.7  as=1.39 pd=5.38  ps=10.76  $ triode, 4.8 um gains 0.45 ns at slow over 2.4 um, and 7.2 um raised the kick at full trim over 1 mV at fast; short so that its turn-on lifts the tail little
 Xtail_pre    tail    clk     vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.12 as=0.12 pd=1.42  ps=1.42   $ holds the pair off in reset, so its input capacitance does not follow the signal
-Xprecharge_p integ_p pre_b   vdd     vdd sky130_fd_pr__pfet_01v8     w=7.56 l=0.15 nf=2 ad=1.1  as=2.19 pd=8.14  ps=16.28  $ carries the pair's channel charge while the tail falls, lift 80 mV at fast with 1.15 V on the input
-Xprecharge_n integ_n pre_b   vdd     vdd sky130_fd_pr__pfet_01v8     w=7.56 l=0.15 nf=2 ad=1.1  as=2.19 pd=8.14  ps=16.28  $ mirror of Xprecharge_p
+Xprecharge_p integ_p pre_b   vdd     vdd sky130_fd_pr__pfet_01v8     w=7.56 l=0.15 nf=4 ad=1.1  as=1.64 pd=8.72  ps=13.08  $ carries the pair's channel charge while the tail falls, lift 80 mV at fast with 1.15 V on the input
+Xprecharge_n integ_n pre_b   vdd     vdd sky130_fd_pr__pfet_01v8     w=7.56 l=0.15 nf=4 ad=1.1  as=1.64 pd=8.72  ps=13.08  $ mirror of Xprecharge_p
 
 * ----------------------------------------------------------------------------
 * Precharge release, pre_b = nor(clk_b, tail)
@@ -58,15 +58,15 @@ Xrun_na      run_b   clk     run_a   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 a
 Xrun_nb      run_a   set_b   run_c   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as Xrun_na, same stack
 Xrun_nc      run_c   reset_b vss     vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as Xrun_na, same stack
 Xtail_on_n   tail_on run_b   vss     vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1   $ stops the tail soon after a decision, which keeps the kick at full trim under 1 mV at fast
-Xtail_on_p   tail_on run_b   vdd     vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ drives the 7 fF tail gate
+Xtail_on_p   tail_on run_b   vdd     vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.24 as=0.49 pd=2.26 ps=4.52  $ drives the 7 fF tail gate
 
 * ----------------------------------------------------------------------------
 * Latch with tails driven by the integration nodes
 * ----------------------------------------------------------------------------
 
 Xclock_n      clk_b    clk     vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ drives the latch reset and the release NOR
-Xclock_p      clk_b    clk     vdd      vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ twice the NMOS
-Xlatch_tail_p source_p integ_p vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=2.5  l=0.7  ad=0.73 as=0.73 pd=5.58 ps=5.58  $ low Vt to fire within 1 V of fall at slow; long, since at 0.35 um its leakage and mismatch moved the trip point by 5.2 mV rms from 27 C to 125 C from 27 C
+Xclock_p      clk_b    clk     vdd      vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=2 ad=0.12 as=0.24 pd=1.42 ps=2.84  $ twice the NMOS
+Xlatch_tail_p source_p integ_p vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=2.5  l=0.7  ad=0.73 as=0.73 pd=5.58 ps=5.58  $ low Vt to fire within 1 V of fall at slow; long, since at 0.35 um its leakage and mismatch moved the trip point by 5.2 mV rms from 27 C to 125 C
 Xlatch_tail_n source_n integ_n vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=2.5  l=0.7  ad=0.73 as=0.73 pd=5.58 ps=5.58  $ mirror of Xlatch_tail_p
 Xlatch_pp     latch_p  latch_n source_p vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low Vt to regenerate at 1.62 V and -40 C
 Xlatch_pn     latch_n  latch_p source_n vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror of Xlatch_pp
@@ -86,10 +86,10 @@ Xset_n       set_b   latch_p vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 a
 Xset_p       set_b   latch_p vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ twice the NMOS
 Xreset_b_n   reset_b latch_n vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ mirror of Xset_n
 Xreset_b_p   reset_b latch_n vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ mirror of Xset_p
-Xoutp_set    outp    set_b   vdd     vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ rising edge of outp is the timed one, overpowers Xoutp_n
+Xoutp_set    outp    set_b   vdd     vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ rising edge of outp is the timed one, overpowers Xoutp_n
 Xoutp_p      outp    outn    vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ keeper, minimum
 Xoutp_n      outp    outn    vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, so that Xoutp_set wins at every corner
-Xoutn_set    outn    reset_b vdd     vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror of Xoutp_set
+Xoutn_set    outn    reset_b vdd     vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ mirror of Xoutp_set
 Xoutn_p      outn    outp    vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ mirror of Xoutp_p
 Xoutn_n      outn    outp    vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ mirror of Xoutp_n
 

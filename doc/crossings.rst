@@ -11,8 +11,14 @@ specification's ranges also allow the crossings below, which ``make
 crossings`` runs once on each block's shortest benches through ``signoff sim
 ... --at`` and a scratch configuration with two extra corners for the
 opposite resistor and capacitor set. The runs recorded here were made on the
-schematic after the comparator change of the design notes (notes 1.14 and
-1.15), with ``make crossings`` run again in full on those circuits. They are not part of CI.
+schematic and are not part of CI. ``make crossings`` was run in full with
+the bootstrap of design note 2.5 and the wider comparator that note 1.16
+describes and did not keep, so the comparator rows below (trim_span,
+decision_time, cmp_kickback) belong to that comparator and have not been run
+at the crossings on the present one. ``stress`` was run again at every
+crossing on the present circuits, after the bottom-switch change of note
+2.9, and ``switch_ron`` before that change, which did not move it at the
+locked corners.
 
 The following table names the crossings.
 
@@ -66,11 +72,11 @@ its row.
      - ss_low_rc
      - ff_high_rc
    * - gate_ron, Ohm (2000)
-     - 217.9
-     - 154.1
-     - 83.5
-     - 153.8
-     - 123.4
+     - 223.0
+     - 157.6
+     - 84.8
+     - 159.9
+     - 124.8
    * - reference_ron, Ohm (2000)
      - 1222.9
      - 901.8
@@ -84,52 +90,57 @@ its row.
      - 485.7
      - 286.7
    * - trim_span, mV (25, budget 27)
-     - 39.24
-     - 42.17
-     - 32.70
-     - 26.05 (a)
-     - 45.68
+     - 38.03
+     - 40.43
+     - 32.03
+     - 25.61 (a)
+     - 43.77
    * - decision_time, ns (5, budget 4)
-     - 2.21
-     - 1.44
-     - 1.78
-     - 4.20 (a)
-     - 1.26
+     - 2.09
+     - 1.33
+     - 1.66
+     - 3.89
+     - 1.16
    * - cmp_kickback, mV (1)
-     - **2.02**
-     - **2.64**
+     - **2.08**
+     - **2.44**
+     - 0.12
      - 0.10
-     - 0.09
-     - 0.75
+     - 0.60
    * - stress_voltage, V (0.1)
-     - **0.297**
-     - **0.144**
-     - **0.115**
-     - **0.311**
-     - 0.095
+     - 0.088
+     - 0.075
+     - 0.0997
+     - 0.098
+     - 0.0997
    * - stress_junction, V (0.3)
-     - 0.104
-     - 0.131
-     - 0.146
-     - 0.153
-     - 0.123
+     - 0.182
+     - 0.229
+     - 0.217
+     - 0.182
+     - 0.185
 
 (a) Within the specification's limit and over the project's budget, as at
-the locked slow corner (26.07 mV and 4.18 ns).
+the locked slow corner for that comparator (25.64 mV).
 
 3. What failed
 ==============
 
-The kickback of the comparator at full trim exceeds 1 mV at both hot
-crossings with 1.62 V, where the locked fast corner (1.98 V) reads 0.79 mV.
-At 1.62 V and 125 C the latch fires after about 0.9 V of fall, and the tail
-keeps pulling the faster integration node into the input device's triode
-region until tail_on falls (design notes, note 1.15). Two NMOS that pull
-tail_on down straight from the latch nodes cut the kick to 1.55 mV at ff and
-1.39 mV at ss in scratch runs of the bench, and slowed the comparator at slow
-by 0.2 ns, so they were not kept. The stress row misses at four crossings on
-the same bootstrap devices as at the locked corners (the gate-line cascode
-at the end of tracking at ss, edge kicks of about 0.11 V to 0.14 V at ff).
-Both are listed in ``signoff/pending`` as crossing_kickback and
-crossing_stress. Everything else holds at every crossing. The converter
-itself (``adc_dc``) was not run at the crossings.
+The kickback of the wider comparator at full trim exceeded 1 mV at both
+hot crossings with 1.62 V (2.08 mV at ss and 2.44 mV at ff), where the
+locked fast corner (1.98 V) read 0.60 mV. The present comparator read
+2.02 mV and 2.64 mV there before its fingers were corrected, and 0.67 mV
+at the locked fast corner after. At 1.62 V and 125 C the latch fires after
+about 0.9 V of fall, and the tail keeps pulling the faster integration node
+into the input device's triode region until tail_on falls (design notes,
+note 1.15). With the previous comparator, two NMOS that pull tail_on down
+straight from the latch nodes cut the kick to 1.55 mV at ff and 1.39 mV at ss
+in scratch runs of the bench and slowed the comparator at slow by 0.2 ns, so
+they were not kept. The stress row, which missed at ff, 1.98 V, -40 C and
+at ss with low R and C on inverter kicks in the weighted bottom switches,
+was run again after their repair (design notes, note 2.9) and now holds at
+every crossing, with almost no margin at ff (0.0997 V); the bootstrap's
+gate-line cascode no longer misses anywhere (0.297 V and 0.144 V before).
+The kickback is listed in ``signoff/pending`` as crossing_kickback.
+Everything else holds at every crossing. The converter itself (``adc_dc``)
+was not run at the crossings.

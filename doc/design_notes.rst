@@ -17,8 +17,8 @@ a 4 ns budget. The narrow tail starved the pair, and a NOR-based SR latch and
 small latch tails added delay. The tail was widened to 2 um, the SR latch
 was rebuilt from NAND gates and the latch tails were enlarged, which gave
 3.63 ns at slow in the first cut's clean-clone run. The revised comparator
-reads 3.92 ns (note 1.11), and 4.18 ns with the longer latch tails of
-note 1.14.
+reads 3.92 ns (note 1.11), 4.18 ns with the longer latch tails of note
+1.14, and 4.54 ns with its fingers written as drawn (note 1.16).
 
 1.2 Integration nodes lifted above vdd at the strobe
 ----------------------------------------------------
@@ -193,6 +193,62 @@ pulling the faster node into the pair's triode region until tail_on falls. A
 and 125 C the kick is 2.64 mV at ff and 2.02 mV at ss (``make crossings``),
 where the latch fires after about 0.9 V of fall and the tail stops too late.
 
+1.16 Schematic fingers against the drawing
+------------------------------------------
+
+The schematic gave the input pair as two 10 um fingers (nf=2) while the
+drawing has four 5 um fingers, and the precharge (four fingers), the
+tail_on pull-up, the clock inverter's PMOS and the output pull-ups (two
+fingers each) were also written with fewer fingers than drawn. The kit's
+models are binned by finger width, so the schematic and the extracted
+devices sat in different bins. Every device now gives the drawn finger
+count, with the diffusion areas of the drawn fingers. The decision at slow
+went from 4.18 ns to 4.54 ns and the kick at fast from 0.79 mV to 0.67 mV;
+the span at slow reads 25.90 mV and the first step at ff, 27 C and 1.8 V
+3.36 mV.
+
+A wider comparator was tried to win the time back: a 30 um pair in four
+7.5 um fingers (the 7.5 um bin read 3.80 ns at slow against 4.07 ns for six
+5 um fingers), 15 um cancel devices, latch tails of L = 0.5 um and a
+0.42/1.26 um trim unit. On its own benches it read 3.87 ns at slow, 0.60 mV
+of kick at fast, a span of 25.64 mV at slow and a first step of 3.28 mV, and
+its drawing fitted 2401 um2 once the trim units were turned on their side
+(note 6.4). In the converter at fast it made two wrong decisions on the
+last bits, with residues of +4.47 mV and -4.46 mV, and two codes one LSB
+off. At each strobe the larger pair's channel, forming as the tail falls,
+pulls the top plates' common mode down by about 70 mV and kicks their
+difference by 6 mV to 8 mV, which decays over about 1.5 ns, and at fast the
+faster comparator decides inside that window. The comparator therefore
+keeps its 20 um pair and 0.7 um latch tails.
+
+1.17 Trimmed offset at fast
+---------------------------
+
+``cmp_search`` at fast over its 10 seeds read 6.76 mV for the wider
+comparator of note 1.16 and 5.20 mV for the same with 0.7 um latch tails,
+against 5.98 mV for the present one before its fingers were corrected. In
+every variant one seed sets the figure. Its untrimmed offset grows from
+about 6.5 mV at ff, 27 C to between 9.0 mV and 10.6 mV at ff, 125 C and
+1.98 V, and the search keeps code -1 when its offset sits near two steps.
+With 1.18 um units that seed kept code -2 and read 3.40 mV, so the figure
+turns on which side of a step a seed's offset falls.
+
+The cause is in the trim itself. A capacitive step shifts the trip point
+in proportion to the pair's I/gm, and so does an offset from current-factor
+mismatch, so both grow by about 17 % from ff, 27 C and 1.8 V to ff, 125 C and
+1.98 V (first step 3.28 mV against 3.85 mV in the wider comparator). The
+search keeps the largest correction that does not overshoot at 27 C, so it
+leaves up to one step, which is up to 3.9 mV at fast before any drift.
+Meeting 4 mV there with 0.6 mV left for drift needs a first step of about
+2.9 mV at ff, 27 C, while the span at slow, where I/gm is lowest and the
+bank compresses its last units to about 0.75 of their share, is about 7.8
+times that step: 22.6 mV against the 25 mV limit. With a binary bank of
+identical units and the specified search, trim_span at slow and
+trimmed_offset at fast cannot both be met. This is the third recorded
+attempt (notes 1.13, 1.14 and this one), and the row stays open. The best
+figure recorded, 5.20 mV, came with the wider pair, which the converter
+cannot take (note 1.16).
+
 2. DAC and switches
 ===================
 
@@ -241,8 +297,33 @@ Turning Xreset on through NOR(track, boost_bottom), once the capacitor was
 down, left the gate line high while the bottom plate fell, and Xtie pulled
 switch_gate down with the plate, so Xconnect stayed on: Xfollow saw 2.03 V
 from gate to source and Xconnect's drain 0.50 V of forward bias into its
-well at slow (0.33 V and 0.47 V at fast). That change was taken back, and
-the row stays open at 0.34 V.
+well at slow (0.33 V and 0.47 V at fast). That change was taken back.
+
+The cascode now ends on a node of its own, clamp, which a diode-connected
+PMOS (Xclamp, 8 um, well on boost_top) keeps within about 1.3 V of the gate
+line, and a second low-Vt device (Xguard, gate on vdd) stands between clamp
+and Xreset. However early Xreset pulls, neither the cascode nor the guard
+sees more than vdd, and the gate line still falls with the top plate. Three
+other repairs failed on probe decks of the DAC side:
+
+- A diode-connected NMOS clamp carried only leakage while tracking, so its
+  gate-to-bulk voltage of 2.9 V was judged against vdd, and the weaker path
+  let the gate line lag boost_top, which forward-biased Xconnect's drain by
+  0.26 V at fast.
+- A low-Vt cascode of 4 um and then 8 um gated by vdd alone read 0.219 V and
+  0.134 V at slow, since it only narrows the race between Xreset and the
+  falling plate.
+- A slower rise of hold, so that the plate fell first, left the gate line
+  behind boost_top once Xconnect let go (0.43 V of forward bias at slow), as
+  in the NOR attempt above.
+
+The smaller kicks that the cascode had hidden were mended too: Xhold_n went
+to 0.42 um, so that hold falls slowly and Xreset's channel charge leaves by
+its source; 3.5 fF MOS capacitors on enable and delayed absorb the channel
+charge of Xenable_p and the rise of bottom_hold; and the dummy bit's gate_vcm
+rises through 0.42 um pull-ups. The bootstrap itself then read at most
+0.087 V at every corner and at ss and ff with 1.62 V and 125 C, and the
+worst devices at slow were the inverters of the weighted bits (note 2.9).
 
 2.6 Top-plate droop from the comparator, not the switch
 -------------------------------------------------------
@@ -317,6 +398,35 @@ there. Four failures were met on the way:
 can leave charge on the top plate when the top switch closes before the
 plates reach VCM, which a hand estimate puts at -0.24 V on a VREFN plate. It
 was not simulated.
+
+2.9 Inverter outputs lifted in the weighted bits
+-----------------------------------------------
+
+With the bootstrap mended, ``stress`` read 0.133 V at slow on bit 6's Xro_n
+and 0.101 V to 0.118 V on the refn_off and vcm_off inverters of bits 1 to 4,
+and 0.111 V at ff, 1.98 V, -40 C on bit 7's Xoff_n. At ss and -40 C,
+Vtn + |Vtp| is about vdd, so a regular NMOS turned on only after the PMOS
+beside it had let go, and the rising input's overlap lifted the floating
+output. The NMOS that takes vcm_off, refn_off or gate_input low is now
+low-Vt in every weighted bit. Three more kicks then showed:
+
+- In bits 1 and 2 a fast gate_vcm edge still lifted the small vcm_off node.
+  gate_vcm and gate_refn now rise through minimum pull-ups in bits 16 to 1,
+  and bit 32's gate_refn driver is half the MSB's for half its gate.
+- At ff and -40 C a falling up line made gate_refp rise fast enough to lift
+  bit 7's vcm_off through the 2 um gates it drives, and gate_input did the
+  same in bit 6 at the end of tracking. Xoff_p is 2.1 um in bit 64 and
+  1.26 um in bit 32.
+- A smaller Xro_p let vcm_hold lift refn_off at the start of tracking
+  (0.114 V at ff, -40 C) and did not soften the kick from gate_refn, so it
+  was taken back. A softer gate_refn without the low-Vt Xgi_n1 lifted
+  gate_input to 0.109 V at slow.
+
+Every bit keeps its 40 transistors. ``stress`` reads 0.090 V at tt, 0.098 V
+at slow (the top switch's buffer) and 0.0997 V at fast and at ff, 1.98 V,
+-40 C, where bit 2's gate_input stage and the bootstrap's Xlate_n set the
+figure with almost no margin. ``switch_ron`` and ``cdac_step`` at slow and
+fast are unchanged within 0.1 ns and 1 Ohm (MSB settled in 2.00 ns at slow).
 
 3. SAR logic
 ============
@@ -472,8 +582,9 @@ mirrored banks of identical units in common-centroid order with dummies, and
 one track a net in routing channels between the rows. ``signoff run
 signoff/comparator.toml`` read 2469.8 um2, no DRC violation in the KLayout
 deck or Magic, an LVS match of 104 devices and 12 ports, and 391.5 fF of
-extracted wiring. With the sizes of note 1.14 it reads 2366.3 um2 and 389 fF,
-still DRC clean with an LVS match.
+extracted wiring. With the sizes of note 1.14 it read 2366.3 um2 and 389 fF,
+and with the routing and trim units of note 6.4 it reads 2194 um2 and
+351.5 fF, still DRC clean with an LVS match.
 
 6.1 Asymmetric wiring gave systematic offset
 --------------------------------------------
@@ -528,8 +639,8 @@ the comparator is not returned to the converter, and the extracted kickback
 (1.17 mV at fast against 0.28 mV on the schematic) and an edge kick of
 vdd + 0.14 V on Xtail_on_n's gate (clk coupling 6.7 fF into run_b) are open.
 
-With the comparator of notes 1.14 and 1.15 the drawing measures 2366 um2 and
-389 fF of wiring, and 20 of 24 strobes stay unresolved at slow. A placement
+With the comparator of notes 1.14 and 1.15 the drawing measured 2366 um2 and
+389 fF of wiring, and 20 of 24 strobes stayed unresolved at slow. A placement
 with the latch on the axis of the two upper rows, the control logic split to
 either side and the latch spines kept 1.4 um from every other spine cut the
 latch nodes from 17.9 fF to 7.4 fF and 8.0 fF of wiring. The control nets
@@ -541,3 +652,85 @@ one should put the tail and its release device in the pair rows, give the
 centre nets a single spine on the axis, place the precharge beside the latch
 tails and keep the bank bits out of the channels that the integration nodes
 cross.
+
+A third placement took the bank drivers and the sign inverter out of the
+latch rows into two rows of their own below the pair, so that the channels
+between the latch rows lost the trim bits and the bank plates (12 and 17
+tracks became 7 and 13). The latch nodes fell to 15.0 fF and the wiring to
+334 fF, at 2874 um2. Moving the control logic into two rows of its own
+above the latch, with the latch rows' centres left empty, brought the latch
+nodes to 9.0 fF and the wiring to 310 fF, at 3285 um2, while the
+integration nodes stayed at 21 fF and the tail at 35 fF. The control logic
+at the right end of the latch rows instead gave 368 fF. In every case the
+strobes at slow stayed unresolved, the systematic offset stayed at 0.35 mV
+to 0.51 mV, and the area went over the 2500 um2 budget, so none was kept.
+
+These runs were scratch copies of the tree. Copies of the schematic with each
+wire load set to its extracted value were timed with ``cmp_decision`` at slow
+to find the cause:
+
+.. list-table:: Decision time at slow against the wiring (schematic with wire loads)
+   :header-rows: 1
+
+   * - Wire loads
+     - Decision
+   * - estimates of the schematic (19 fF in all)
+     - 4.18 ns
+   * - extracted values on the latch nodes only
+     - 5.48 ns
+   * - extracted values on the integration nodes only
+     - 5.09 ns
+   * - every extracted value at 25 %, 35 % and 50 %
+     - 4.92, 5.28 and 5.81 ns
+   * - every extracted value at 70 % or more
+     - unresolved
+   * - a compact drawing, 100 fF (integration nodes 8 fF, latch 4 fF, tail 8 fF, outputs 6 fF)
+     - 5.05 ns
+
+The comparator itself is too slow at slow for any drawing. With the pair at
+0.6 V and ss, -40 C, its whole current is 35 uA (22 uA and 13 uA at the
+trip point of code +15, with the 100 fF drawing of the table), the
+integration nodes carry 45 fF and 80 fF, and the latch fires about 3.8 ns
+after the precharge lets go, once the nodes have fallen about 1 V. With that
+drawing, a pair 1.5 times wider saved 0.47 ns, latch tails of 0.5 um instead
+of 0.7 um 0.40 ns, a 7.2 um tail 0.22 ns, doubled control and output drivers
+0.15 ns, 4 um latch tails 0.11 ns and a low-Vt NMOS latch 0.04 ns, while a
+0.35 um pair cost 0.12 ns. The 0.5 um latch tails alone, run through
+``signoff sim`` on the schematic, gave 3.84 ns at slow and a kick of 0.56 mV
+at fast, against 4.18 ns and 0.79 mV before the fingers of note 1.16 were
+corrected, and a 20-seed scratch deck put the drift from ff, 27 C to ff,
+125 C of that variant with doubled drivers at 0.97 mV rms against about
+0.8 mV. These runs predate note 1.16. The comparator must find about 1.5 ns
+at slow, from more pair current at 0.6 V or less node capacitance, before a
+hand-placed latch and control block can meet the 5 ns limit extracted. This
+is the third recorded attempt, and ``decision_time`` of the drawn comparator
+stays open. The wider comparator of note 1.16 (3.87 ns at slow on the
+schematic, 365 fF drawn) still left 14 of 24 strobes at slow unresolved, and
+the present one with the drawing of note 6.4 leaves 20 of 24, with the
+timed strobes at 6.67 ns.
+
+6.4 Trim bits and trim units
+----------------------------
+
+The trim bits ran across the full width in both channels between the latch
+rows and coupled about 2 fF each into pre_b, outn, reset_b and run_b. They
+now cross the axis only in the outermost channel above the N row, on its
+outer tracks, and reach the other channels through a spine at the outer
+end of each side, which took the wiring from 389 fF to 354 fF.
+
+With the wider pair of note 1.16 the pair rows were 7.5 um tall, and the
+0.42 um tall trim units standing side by side along them made the rows
+52.6 um wide (2792 um2). The units are now turned on their side: the units
+of one bit share a column of diffusion, with one met1 strap for the bit's
+plate and a poly bar joining the gates, so a bank row is eight columns at a
+1.35 um pitch. Banks in rows of their own measured 2757 um2, because each
+thin row brings two routing channels. Units placed right beside the pair's
+taps moved the bank-bit spines inwards and pushed outp and outn onto the
+tracks beside the latch nodes, which raised the offset at fast to 1.21 mV,
+so each bank sits 3.5 um out from the tap. A met1 bar over a contact at
+every unit gate, beside each column's plate strap, added 1.3 fF to each
+integration node against the poly bar. That comparator measured
+2400.7 um2. With the present sizes the drawing measures 45.59 um x
+48.13 um = 2194 um2 with 351.5 fF of wiring (integration nodes 20.9 fF and
+21.3 fF, latch nodes 16.4 fF and 16.1 fF, tail 32.3 fF) and an offset of
+0.20 mV at tt and 0.04 mV at fast (``signoff run signoff/comparator.toml``).

@@ -90,6 +90,7 @@ TRACK_WIDTH = 200
 VIA_PAD     = 320    # met1 and met2 around a via
 TRACK_PITCH = 480
 TRACK_GAP   = 300    # between two wires on one track
+CAP_SPACE   = 360    # head npc to the next trim column
 STRAP_WIDTH = 230
 SPINE_WIDTH = 300
 SPINE_PAD   = 400    # met3 around a via2
@@ -158,9 +159,11 @@ def bank(*found, flip=False):
     return devices(*[(key, *map(rename, nets)) for key, *nets in found], flip=flip)
 
 
+# The N drivers face their gates up, so that the trim bits meet in the
+# outermost channel.
 def nand_n(bit):
     return bank((f"nand{bit}_n", f"drive{bit}", f"mag{bit}", f"stack{bit}"),
-                (f"nand{bit}_n", f"stack{bit}", "sel", "vss"))
+                (f"nand{bit}_n", f"stack{bit}", "sel", "vss"), flip=True)
 
 
 def nand_p(bit):
@@ -179,14 +182,23 @@ def pair(row, flip=False):
 TAP = {"type": "tap", "flip": False}
 
 
+def gap(width):
+    return {"type": "gap", "width": width, "flip": False}
+
+
+# The banks stand 3.5 um out from the pair's taps, so that the spines of the
+# bank bits drop beside their drivers in the latch rows. With the banks next
+# to the taps the bit tracks below the P row reached inwards, outn and outp
+# moved beside the latch tracks, and the offset read 1.2 mV at fast.
+
 ROWS = [
     # input pair, first half, and one row of each bank
     ("n", [pair(0)],
-          [TAP, caps(0, flip=True), TAP]),
+          [TAP, gap(3500), caps(0, flip=True), TAP]),
 
     # input pair, second half, and the other row of each bank
     ("n", [pair(1, flip=True)],
-          [TAP, caps(1), TAP]),
+          [TAP, gap(3500), caps(1), TAP]),
 
     # precharge release and tail enable in the centre, then the PMOS latch,
     # latch tails, precharge, SR latch and bank drivers. The tail_on driver is
@@ -362,9 +374,8 @@ class Group:
             self.x += GROUP_SPACE if is_lvt(kind) != is_lvt(self.last) else DIFF_SPACE
         self.last = kind
 
-    def island(self, kind, fingers, flip, joined=None):
-        """fingers: (width, length, left net, gate net, right net); neighbours share a net.
-        Gates of a joined island are left to the caller, which collects them in joined."""
+    def island(self, kind, fingers, flip):
+        """fingers: (width, length, left net, gate net, right net); neighbours share a net."""
         self.advance(kind)
         width, left = fingers[0][0], self.x
         level = (lambda y: width - y) if flip else (lambda y: y)
@@ -376,10 +387,7 @@ class Group:
             self.shapes.box("poly", x, poly[0], x + length, poly[1])
             gate_contact(self.shapes, x + length // 2, length, level)
             (self.boxes["npc"] if flip else self.heads).append(x + length // 2)
-            if joined is None:
-                self.pins.append(Pin(gate_side, gate, x + length // 2, level(HEAD_MET1[0])))
-            else:
-                joined.append((x + length // 2, level, gate_side, gate))
+            self.pins.append(Pin(gate_side, gate, x + length // 2, level(HEAD_MET1[0])))
             x += length
             if index + 1 == len(fingers):
                 columns.append((x + 140, right))
@@ -426,11 +434,77 @@ class Group:
         self.spans.append((left, left + TAP_WIDTH))
         self.x = left + TAP_WIDTH
 
+    def bank(self, row, flip):
+        """Trim units of one bank row, turned so that their gates run across
+        the row. Each island of cap_islands is a column of diffusion, with a
+        dummy column at either end."""
+        width, length = um(CAP_W), um(CAP_L)
+        step = max(INNER_SD, PIN_PITCH - length)
+        heads = width - HEAD_NPC[0]
+        pitch = heads + CAP_SPACE
+        islands = cap_islands(row)
+        dummy = [(width, length, "vss", "vss", "vss")] * max(len(fingers) for fingers in islands)
+        base = self.top + HEAD_MET1[0]
+        level = (lambda y: base - y) if flip else (lambda y: y)
+        far = HEAD_MET1[0] if flip else self.top
+        box = lambda layer, x1, y1, x2, y2: self.shapes.box(layer, x1, level(y1), x2, level(y2))
+
+        self.advance(CAP_KIND)
+        gates = []
+        for fingers in [dummy] + islands + [dummy]:
+            x, height = self.x, 2 * END_SD + len(fingers) * length + (len(fingers) - 1) * step
+            box("diff", x, 0, x + width, height)
+            area = db.Box(x, min(level(0), level(height)), x + width, max(level(0), level(height)))
+            self.boxes["device"].append(area)
+            self.boxes["lvt"].append(area)
+
+            # The gates of a column meet on a poly bar beyond the diffusion,
+            # with one contact at its end. A met1 bar over a contact at each
+            # gate ran beside the drain strap and added 3 fF of integ_n to
+            # drive coupling.
+            y, drains = END_SD, [END_SD - 140]
+            for index in range(len(fingers)):
+                box("poly", x - ENDCAP, y, x + width - HEAD_POLY[0], y + length)
+                y += length
+                drains.append(y + (140 if index + 1 == len(fingers) else step // 2))
+                y += step if index + 1 < len(fingers) else 0
+            head = x + width + (HEAD_POLY[1] + HEAD_POLY[0]) // -2
+            box("poly", x + width - HEAD_POLY[1], HEAD_POLY[0], x + width - HEAD_POLY[0], y)
+            gate_contact(self.shapes, head, -HEAD_POLY[0] + HEAD_POLY[1], level)
+            self.boxes["npc"].append(db.Box(x + width - HEAD_NPC[1], min(level(HEAD_NPC[0]), level(HEAD_NPC[1])),
+                                            x + heads, max(level(HEAD_NPC[0]), level(HEAD_NPC[1]))))
+
+            # drain contacts and their strap
+            for drain in drains:
+                box("licon", x + width // 2 - CUT // 2, drain - CUT // 2, x + width // 2 + CUT // 2, drain + CUT // 2)
+                box("mcon", x + width // 2 - CUT // 2, drain - CUT // 2, x + width // 2 + CUT // 2, drain + CUT // 2)
+                box("li", x + 40, drain - CUT // 2, x + width - 40, drain + CUT // 2)
+            strap = (x + 65, x + width - 65)
+            end = HEAD_MET1[0] if fingers is dummy else drains[0] - STRAP_WIDTH // 2
+            self.shapes.box("met1", strap[0], level(end), strap[1], far)
+            self.pins.append(Pin("down" if flip else "up", fingers[0][2], x + width // 2, far))
+
+            # dummy gates tie to the strap
+            if fingers is dummy:
+                box("met1", strap[0], HEAD_MET1[0], head + STRAP_WIDTH // 2, HEAD_MET1[1])
+            else:
+                gates.append(head)
+            self.spans.append((x - ENDCAP, x + heads))
+            self.x = x + pitch
+        self.x += heads - pitch
+
+        # cross bar to the inner column
+        box("met1", gates[0] - STRAP_WIDTH // 2, HEAD_MET1[0], gates[-1] + STRAP_WIDTH // 2, HEAD_MET1[1])
+        self.pins.append(Pin("up" if flip else "down", islands[0][0][3], gates[0], level(HEAD_MET1[0])))
+
     def draw(self, item):
         """Draws an item and returns its x range."""
         before = len(self.spans)
         if item["type"] == "tap":
             self.tap()
+        elif item["type"] == "gap":
+            self.x += item["width"]
+            self.spans.append((self.x, self.x))
         elif item["type"] == "devices":
             self.devices(item)
         elif item["type"] == "pair":
@@ -439,17 +513,7 @@ class Group:
             self.island(kind, fingers, item["flip"])
             self.dummy(kind, *size, item["flip"])
         elif item["type"] == "caps":
-            # The unit gates are joined by a met1 bar over their contacts,
-            # which leaves the bank at its inner end. A stub for each unit
-            # across the row added 5 fF to the integration node.
-            joined = []
-            self.dummy(CAP_KIND, um(CAP_W), um(CAP_L), item["flip"])
-            for fingers in cap_islands(item["row"]):
-                self.island(CAP_KIND, fingers, item["flip"], joined)
-            self.dummy(CAP_KIND, um(CAP_W), um(CAP_L), item["flip"])
-            (first, level, down, gate), last = joined[0], joined[-1][0]
-            self.shapes.box("met1", first - STRAP_WIDTH // 2, level(HEAD_MET1[0]), last + STRAP_WIDTH // 2, level(HEAD_MET1[1]))
-            self.pins.append(Pin(down, gate, first, level(HEAD_MET1[0])))
+            self.bank(item["row"], item["flip"])
         return self.spans[before][0], self.x
 
 
@@ -526,7 +590,13 @@ class Row:
 # straight tracks of unlike surroundings left 1.2 fF between integ_p and
 # integ_n, a 3 mV offset, and 0.4 fF between the couplings of latch_p and
 # latch_n to tail, 1.6 mV. Spines keep clear of the crossings.
+#
+# The trim bits and trim4_b cross the axis only in their outermost channel,
+# on its outer tracks, and reach the other channels through a spine at the
+# outer end of each side. Full-width trim tracks between the P and N rows
+# coupled about 2 fF each into pre_b, outn, reset_b and run_b.
 
+EDGE    = ["trim0", "trim1", "trim2", "trim3", "trim4_b"]    # static, reach both banks
 TWIST   = 700    # half-width of a crossing
 BLOCKED = TWIST + 700
 
@@ -581,10 +651,16 @@ def place_spines(channels):
 
     spines = {}
     rank = lambda net: min(FIRST.index(name) if name in FIRST else len(FIRST) for name in (net, mirror_net(net)))
-    chosen = [net for net in spans if net <= mirror_net(net) or mirror_net(net) not in spans]
+    alone = lambda net: mirror_net(net) in EDGE or mirror_net(net) not in spans
+    chosen = [net for net in spans if net not in EDGE and (net <= mirror_net(net) or alone(net))]
     wanted = {net: best_x(channels, present[net], net) for net in chosen}
     for net in sorted(chosen, key=lambda net: (rank(net), mirror_net(net) == net, abs(wanted[net]), net)):
         partner = mirror_net(net)
+        if partner != net and alone(net):
+            steps = (wanted[net] + sign * step for step in range(0, 200000, 10) for sign in (1, -1))
+            spines[net] = [next(x for x in steps if abs(x) >= SPINE_PITCH // 2 and free(x, spans[net]))]
+            taken.append((spines[net][0], *spans[net]))
+            continue
         if partner == net:
             if free(0, spans[net]):
                 spines[net] = [0]
@@ -597,6 +673,20 @@ def place_spines(channels):
         x = next(x for x in steps if abs(x) >= SPINE_PITCH // 2 and free(x, spans[net]) and free(-x, spans[partner]))
         spines[net], spines[partner] = [x], [-x]
         taken += [(x, *spans[net]), (-x, *spans[partner])]
+
+    # edge nets drop at the outermost pin of each side
+    for net in [net for net in EDGE if net in spans]:
+        xs = [x for index in present[net] for x in channels[index][net]]
+        sides = [[side] for side in (-1, 1) if any(x * side > 0 for x in xs)]
+        if mirror_net(net) == net:
+            sides = [[-1, 1]]
+        spines[net] = []
+        for signs in sides:
+            reach = max(abs(x) for x in xs if any(x * sign > 0 for sign in signs))
+            steps = (reach + turn * step for step in range(0, 200000, 10) for turn in (-1, 1))
+            x = next(x for x in steps if x > SPINE_PITCH and all(free(sign * x, spans[net]) for sign in signs))
+            spines[net] += [sign * x for sign in signs]
+            taken += [(sign * x, *spans[net]) for sign in signs]
     return spines, present
 
 
@@ -604,7 +694,7 @@ def apart(one, other):
     return one[1] + TRACK_GAP <= other[0] or other[1] + TRACK_GAP <= one[0]
 
 
-def assign_tracks(nets, spines):
+def assign_tracks(nets, spines, split=()):
     """Segments (low, high, track) of each net. The span of a centre net that
     crosses the axis is made symmetric, so that every group of wires is, and
     tracks fill alike on both sides. A pair with pins near the axis, which
@@ -612,20 +702,26 @@ def assign_tracks(nets, spines):
     outermost track, which shields the channel of the next row: clk_b on the
     last track below the P row coupled 0.23 fF more into inp than into inn,
     0.5 mV of kickback at fast."""
-    spans = {}
+    spans, halves = {}, {}
     for net, xs in nets.items():
         xs = xs + spines.get(net, [])
         spans[net] = (min(xs) - 200, max(xs) + 200)
+        if net in split:
+            halves[net] = [(min(side) - 200, max(side) + 200) for side in
+                           ([x for x in xs if x < 0], [x for x in xs if x > 0]) if side]
         if mirror_net(net) == net and spans[net][0] < 0 < spans[net][1]:
             reach = max(-spans[net][0], spans[net][1])
             spans[net] = (-reach, reach)
     crossing = dict(twisted(nets))
     groups, done = [], set()
-    for net in sorted(spans, key=lambda net: (net in ("vdd", "vss"), spans[net][0], net)):
+    outer = lambda net: (net in ("vdd", "vss"), net in EDGE or mirror_net(net) in EDGE)
+    for net in sorted(spans, key=lambda net: (*outer(net), spans[net][0], net)):
         if net in done:
             continue
         partner = mirror_net(net)
-        if partner == net or partner not in spans:
+        if net in halves:
+            groups.append([[(net, span) for span in halves[net]]])
+        elif partner == net or partner not in spans or net in EDGE or partner in EDGE:
             groups.append([[(net, spans[net])]])
         elif apart(spans[net], spans[partner]):
             groups.append([[(net, spans[net]), (partner, spans[partner])]])
@@ -666,11 +762,19 @@ def segment(found, net, x):
 # Assembly
 # ----------------------------------------------------------------------------
 
-def build():
-    rows = [Row(*row) for row in ROWS]
+def route(rows):
     channels = channels_of(rows)
     spines, present = place_spines(channels)
-    plans = [assign_tracks(nets, spines) for nets in channels]
+    crossing = {net: max(index for index in found if min(channels[index][net]) < 0 < max(channels[index][net]))
+                for net, found in present.items() if net in EDGE and len(spines.get(net, [])) == 2}
+    plans = [assign_tracks(nets, spines, {net for net in nets if net in crossing and crossing[net] != index})
+             for index, nets in enumerate(channels)]
+    return channels, spines, present, plans
+
+
+def build():
+    rows = [Row(*row) for row in ROWS]
+    channels, spines, present, plans = route(rows)
 
     # rows upwards, each a track pitch above the last track of the one below
     bases, top = [], None

@@ -46,42 +46,42 @@ layout rows, and none from the model.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Trim span each way (`cmp_trim.span_mv`) | >= 25 mV | 35.57 | 26.07 | 45.66 | cmp_trim |
-| First trim step at 27 C, 1.8 V (`cmp_trim.shift_p01_mv`) | <= 3.4 mV (budget) | 3.16 | 2.95 (ss) | 3.38 (ff) | cmp_trim --at |
+| Trim span each way (`cmp_trim.span_mv`) | >= 25 mV | 35.41 | 25.90 | 45.61 | cmp_trim |
+| First trim step at 27 C, 1.8 V (`cmp_trim.shift_p01_mv`) | <= 3.4 mV (budget) | 3.14 | 2.93 (ss) | 3.36 (ff) | cmp_trim --at |
 | Trimmed offset, worst of 10 seeds (`cmp_search.trimmed_offset_mv`) | <= 4 mV | 2.93 | 2.38 | **5.98** | cmp_search |
-| Untrimmed offset, worst of 10 seeds (`cmp_search.untrimmed_offset_mv`) | reported | 5.35 | 4.10 | 9.96 | cmp_search |
-| Decision time, 1 mV at full trim (`cmp_decision.decision_ns`) | <= 5 ns at slow | 1.94 | 4.18 | 1.27 | cmp_decision |
-| Comparator noise, estimate from .noise (`cmp_noise.noise_mv`) | <= 0.5 mV (stretch) | 0.160 | 0.114 | 0.221 | cmp_noise |
-| I/gm of the input pair (`cmp_bias.i_over_gm_mv`) | printed (own) | 59.2 | 43.7 | 80.4 | cmp_bias |
-| Kickback at codes -15, 0, +15 (`cmp_kickback.kickback_mv`) | <= 1 mV at fast (own) | 0.35 | 0.09 | 0.79 | cmp_kickback |
+| Untrimmed offset, worst of 10 seeds (`cmp_search.untrimmed_offset_mv`) | reported | 5.27 | 4.10 | 9.96 | cmp_search |
+| Decision time, 1 mV at full trim (`cmp_decision.decision_ns`) | <= 5 ns at slow | 2.02 | 4.54 | 1.29 | cmp_decision |
+| Comparator noise, estimate from .noise (`cmp_noise.noise_mv`) | <= 0.5 mV (stretch) | 0.162 | 0.115 | 0.226 | cmp_noise |
+| I/gm of the input pair (`cmp_bias.i_over_gm_mv`) | printed (own) | 58.9 | 43.4 | 80.3 | cmp_bias |
+| Kickback at codes -15, 0, +15 (`cmp_kickback.kickback_mv`) | <= 1 mV at fast (own) | 0.29 | 0.08 | 0.67 | cmp_kickback |
 | Eight DC inputs (`adc_dc.code_error_lsb`) | <= 1 LSB | 0 | 0 | 0 | adc_dc |
-| Unresolved strobes (`adc_dc.unresolved_strobes`) | 0 (own) | 0 | 22 | 0 | adc_dc |
+| Unresolved strobes (`adc_dc.unresolved_strobes`) | 0 (own) | 0 | 24 | 0 | adc_dc |
 | Wrong decisions (`adc_dc.wrong_decisions`) | 0 (own) | 0 | 0 | 0 | adc_dc |
 | DAC line glitches (`adc_dc.dac_glitches`) | 0 (own) | 0 | 0 | 0 | adc_dc |
-| Power at 5 MS/s (`adc_dc.power_uw`) | <= 400 uW at tt | 89.0 | 70.1 | 146.4 | adc_dc |
+| Power at 5 MS/s (`adc_dc.power_uw`) | <= 400 uW at tt | 88.9 | 69.3 | 144.4 | adc_dc |
 | Code shift under ripple (`adc_ripple.code_shift_lsb`) | <= 1 LSB | 0 (a) | 0 (a) | 0 (a) | adc_ripple |
-| Input gates of one side (`switch_ron.gate_ron_ohm`) | <= 2000 Ohm (own) | 128.6 | 148.0 | 125.0 | switch_ron |
+| Input gates of one side (`switch_ron.gate_ron_ohm`) | <= 2000 Ohm (own) | 131.1 | 152.2 | 126.8 | switch_ron |
 | MSB reference switches (`switch_ron.reference_ron_ohm`) | <= 2000 Ohm (own) | 1079.7 | 1433.3 | 922.0 | switch_ron |
 | Top switch (`switch_ron.top_ron_ohm`) | <= 3000 Ohm (own) | 314.3 | 485.7 | 286.7 | switch_ron |
-| Top-plate droop over 19 ns (`top_leak.droop_mv`) | <= 1 mV at fast (own) | | | 0.0046 | top_leak |
-| Device stress, worst over vdd (`stress.overstress_v`) | <= 0.1 V (own) | 0.103 | 0.342 | 0.103 | stress |
-| Junction forward bias (`stress.forward_bias_v`) | <= 0.3 V (own) | 0.125 | 0.135 | 0.148 | stress |
-| Offset left by the search on injected offsets (`offset_injection.residual_mv`) | <= 4 mV (own) | 2.93 (a) | 3.48 (a) | 2.93 (a) | offset_injection |
+| Top-plate droop over 19 ns (`top_leak.droop_mv`) | <= 1 mV at fast (own) | | | 0.0067 | top_leak |
+| Device stress, worst over vdd (`stress.overstress_v`) | <= 0.1 V (own) | 0.090 | 0.098 | 0.0997 | stress |
+| Junction forward bias (`stress.forward_bias_v`) | <= 0.3 V (own) | 0.185 | 0.150 | 0.220 | stress |
+| Offset left by the search on injected offsets (`offset_injection.residual_mv`) | <= 4 mV (own) | 2.93 (a) | 3.55 (a) | 2.93 (a) | offset_injection |
 | Kickback at fast and -40 C (`cmp_kickback_cold`) | <= 1 mV (own) | | | 0.10 | cmp_kickback --at |
-| Comparator area, drawn (`comparator.area_um2`) | <= 2500 um2 | 2366.3 | | | signoff run comparator |
+| Comparator area, drawn (`comparator.area_um2`) | <= 2500 um2 | 2194 | | | signoff run comparator |
 
-(a) From the clean-clone CI run of commit 1606bd0 (`.ci/run` with an empty
-HOME, 63 minutes of wall time on this eight-core machine). The rows that
-it shares with the single-bench runs above read the same figures. Under ripple at slow
-69 strobes of the three runs are unresolved 3 ns after the strobe, with every
-captured bit right (`signoff/pending`).
+(a) From a `signoff run signoff/sar_adc.toml` of the same comparator and
+bootstrap, made before the last change to the weighted bottom switches
+(design notes, note 2.9); the CI log of this commit gives the present
+figures. Under ripple at slow 69 strobes of the three runs are unresolved
+3 ns after the strobe, with every captured bit right (`signoff/pending`).
 
 The comparator figures are from single-bench runs of the comparator with
-0.7 um latch tails, a 0.5 um input pair and a 0.42/1.0 um trim unit (design
-notes, notes 1.14 and 1.15), and the `adc_dc` figures are from `signoff sim`
-runs with that comparator. Its trimmed offset at fast (5.98 mV, 2 of 10 seeds
-over 4 mV, down from 14.10 mV) stands in `signoff/pending`. The SNDR and
-model rows have no model yet.
+its fingers as drawn (design notes, note 1.16): a 20 um pair in four 5 um
+fingers, 0.7 um latch tails and a 0.42/1.0 um trim unit. The other rows come
+from `signoff sim` runs of the present circuits. The trimmed offset at fast
+(5.98 mV, 2 of 10 seeds over 4 mV) stands in `signoff/pending` after three
+recorded attempts (note 1.17). The SNDR and model rows have no model yet.
 
 Every converter figure above comes from decks that put a breakpoint every
 0.25 ns for 2.5 ns after each falling clock edge, with a 0.5 ns maximum step
@@ -92,11 +92,11 @@ accuracy` reruns `adc_dc` at tt, slow and fast with both steps halved and
 reltol = 1e-5 and compares the codes and strobe figures; its result is in
 section 4.
 
-At slow the comparator takes up to about 4.3 ns from the strobe to its
-output (4.18 ns for 1 mV at full trim), so 22 of 64 strobes still show the
-previous decision 3 ns after the strobe. Every captured bit agrees with its residue
-and every code is exact, so this is the comparator's speed at slow against
-the 3 ns window, and it is listed.
+At slow the comparator takes 4.54 ns from the strobe to its output for
+1 mV at full trim, so 24 of 64 strobes still show the
+previous decision 3 ns after the strobe. Every captured bit agrees with its
+residue and every code is exact, so this is the comparator's speed at slow
+against the 3 ns window, and it is listed.
 
 ## 3. Running it
 
@@ -117,7 +117,8 @@ make test             # unit tests, then signoff run on signoff/comparator.toml 
 `make convert` prints the eight codes and their expected values. `make
 layout` draws the comparator into build/layout/comparator.gds and `make
 layout-png` renders `doc/comparator_layout.png`. `.ci/run` does `make setup`,
-`make clean-logic` and `make test`, and prints `signoff/pending` at the end.
+`make clean-logic` and `make test`, and prints `signoff/pending` and the
+run's CPU time (user and system, with the core count) at the end.
 
 Three records are make targets outside CI: `make accuracy` (the step check
 above), `make crossings` (the short benches at the crossed corners, recorded
@@ -147,25 +148,22 @@ netlist and saves about 125 s in each of its second and third runs. One trim
 search takes about 2 CPU-minutes, so `cmp_search` (10 seeds) and
 `offset_injection` (8 searches) at three corners add about 100 CPU-minutes.
 
-Numerical accuracy. `make accuracy` was run once on the commit that
-recorded it, with the previous comparator, and has not been run again since
-the comparator changed (design notes, note 1.14). Each corner's `adc_dc` ran again from signoff's own deck with
-tmax and fine_step halved (0.25 ns and 0.125 ns, the breakpoint window kept
-at 2.5 ns) and reltol = 1e-5. The following table gives the result
-(schematic).
+Numerical accuracy. `make accuracy` was run in full on commit 0b36dea, in a
+clean clone, before the comparator and bootstrap changes of design notes
+1.16 and 2.5; it has not been run again on the present circuits. Each
+corner's `adc_dc` ran from signoff's own deck and then again with tmax and
+fine_step halved (0.25 ns and 0.125 ns, the breakpoint window kept at 2.5 ns)
+and reltol = 1e-5. The following table gives the result (schematic).
 
 | Corner | Codes, both runs | Codes moved | Unresolved, wrong, glitches (base and finer) |
 |---|---|---|---|
 | tt | 10 45 80 115 140 175 210 245 | 0 | 0, 0, 0 and 0, 0, 0 |
+| slow | 10 45 80 115 140 175 210 245 | 0 | 22, 0, 0 and 22, 0, 0 |
 | fast | 10 45 80 115 140 175 210 245 | 0 | 0, 0, 0 and 0, 0, 0 |
-| slow | 10 45 80 115 140 175 210 245 (base only) | not compared | 24, 0, 0 (base) |
 
-At slow the first run of the target stopped after the base run, because
-signoff sim exits 1 on the missed dc_unresolved row (the script now judges
-the base run by its records instead). The finer run started by hand was
-stopped at 322 ns of 1780 ns after 12 minutes, to leave the machine to the CI
-run, so the slow corner has no comparison yet. The finer runs at tt and fast
-took about 50 minutes of wall time each on a loaded machine.
+No code moved at any corner. The target reports slow as failed because 22
+strobes are unresolved 3 ns after the strobe in both runs, the same count,
+which is the comparator's speed at slow (section 2), not the time step.
 
 ## 5. Open items
 
