@@ -11,14 +11,10 @@ specification's ranges also allow the crossings below, which ``make
 crossings`` runs once on each block's shortest benches through ``signoff sim
 ... --at`` and a scratch configuration with two extra corners for the
 opposite resistor and capacitor set. The runs recorded here were made on the
-schematic and are not part of CI. ``make crossings`` was run in full with
-the bootstrap of design note 2.5 and the wider comparator that note 1.16
-describes and did not keep, so the comparator rows below (trim_span,
-decision_time, cmp_kickback) belong to that comparator and have not been run
-at the crossings on the present one. ``stress`` was run again at every
-crossing on the present circuits, after the bottom-switch change of note
-2.9, and ``switch_ron`` before that change, which did not move it at the
-locked corners.
+schematic and are not part of CI. They were made on the circuits of commit
+7039e05 (design notes, notes 1.16, 2.5 and 2.9): ``stress`` with
+``scripts/crossings.py`` after the bottom-switch change, and the other
+benches with ``make crossings``'s script on that commit.
 
 The following table names the crossings.
 
@@ -90,23 +86,23 @@ its row.
      - 485.7
      - 286.7
    * - trim_span, mV (25, budget 27)
-     - 38.03
-     - 40.43
-     - 32.03
-     - 25.61 (a)
-     - 43.77
+     - 39.24
+     - 42.13
+     - 32.40
+     - 25.88 (a)
+     - 45.63
    * - decision_time, ns (5, budget 4)
-     - 2.09
-     - 1.33
-     - 1.66
-     - 3.89
-     - 1.16
+     - 2.26
+     - 1.46
+     - 1.89
+     - 4.55 (a)
+     - 1.28
    * - cmp_kickback, mV (1)
-     - **2.08**
+     - **1.86**
      - **2.44**
-     - 0.12
      - 0.10
-     - 0.60
+     - 0.08
+     - 0.64
    * - stress_voltage, V (0.1)
      - 0.088
      - 0.075
@@ -121,19 +117,17 @@ its row.
      - 0.185
 
 (a) Within the specification's limit and over the project's budget, as at
-the locked slow corner for that comparator (25.64 mV).
+the locked slow corner (25.90 mV and 4.54 ns).
 
 3. What failed
 ==============
 
-The kickback of the wider comparator at full trim exceeded 1 mV at both
-hot crossings with 1.62 V (2.08 mV at ss and 2.44 mV at ff), where the
-locked fast corner (1.98 V) read 0.60 mV. The present comparator read
-2.02 mV and 2.64 mV there before its fingers were corrected, and 0.67 mV
-at the locked fast corner after. At 1.62 V and 125 C the latch fires after
+The kickback of the comparator at full trim exceeds 1 mV at both hot
+crossings with 1.62 V (1.86 mV at ss and 2.44 mV at ff), where the locked
+fast corner (1.98 V) reads 0.67 mV. At 1.62 V and 125 C the latch fires after
 about 0.9 V of fall, and the tail keeps pulling the faster integration node
 into the input device's triode region until tail_on falls (design notes,
-note 1.15). With the previous comparator, two NMOS that pull tail_on down
+note 1.15). With an earlier comparator, two NMOS that pull tail_on down
 straight from the latch nodes cut the kick to 1.55 mV at ff and 1.39 mV at ss
 in scratch runs of the bench and slowed the comparator at slow by 0.2 ns, so
 they were not kept. The stress row, which missed at ff, 1.98 V, -40 C and

@@ -205,11 +205,12 @@ following table holds the findings.
        bootstrap's switch_gate dipped to -0.26 V at the start of tracking.
      - serious
      - The bootstrap holds its capacitor's bottom plate until the gate line
-       has turned Xfollow on (design notes, note 2.7). The comparator fix
-       is in its own notes.
+       has turned Xfollow on (design notes, note 2.7), and its gate-line
+       cascode is clamped to the line (note 2.5); the weighted bits' inverters
+       have low-Vt NMOS (note 2.9). The comparator fix is in its own notes.
      - ``stress`` (rows stress_voltage and stress_junction) at every corner,
-       and at the crossings by ``make crossings``; stress_voltage is still
-       missed at the bootstrap (listed)
+       and at the crossings by ``make crossings``; both met since commit
+       7039e05
    * - R15
      - The up and dn lines were combinations of registers that change at
        one edge, so dn7 pulsed at the capture edge, and the top plates were

@@ -74,7 +74,8 @@ layout rows, and none from the model.
 bootstrap, made before the last change to the weighted bottom switches
 (design notes, note 2.9); the CI log of this commit gives the present
 figures. Under ripple at slow 69 strobes of the three runs are unresolved
-3 ns after the strobe, with every captured bit right (`signoff/pending`).
+3 ns after the strobe, with every captured bit right (`signoff/pending`); the
+clean-clone CI run of commit 7039e05 read 70.
 
 The comparator figures are from single-bench runs of the comparator with
 its fingers as drawn (design notes, note 1.16): a 20 um pair in four 5 um
@@ -147,6 +148,9 @@ on with `alter` instead of `alterparam` and `reset`, which keeps the expanded
 netlist and saves about 125 s in each of its second and third runs. One trim
 search takes about 2 CPU-minutes, so `cmp_search` (10 seeds) and
 `offset_injection` (8 searches) at three corners add about 100 CPU-minutes.
+The clean-clone CI run of commit 7039e05 took 67 minutes of wall time on
+this eight-core machine and 331 CPU-minutes (327.7 user, 3.3 system, as
+`.ci/run` prints them), so `ci_time` stays in `signoff/pending`.
 
 Numerical accuracy. `make accuracy` was run in full on commit 0b36dea, in a
 clean clone, before the comparator and bootstrap changes of design notes
