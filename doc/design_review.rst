@@ -241,6 +241,12 @@ following table holds the findings.
      - moderate
      - Expected to go with R12. The static error budget is 0.5 LSB.
      - ``adc_dc`` with the step control of R12
+   * - R19
+     - Documents gave the drawn comparator's slow miss as decision time only,
+       and a power figure of cell netlists without wiring as the macro's.
+     - moderate
+     - Trim span, DC and ripple rows marked; power conditions stated.
+     - ``comparator_extracted``, pending
    * - P1
      - A trim unit of 8 % to 10 % of the node gives a 4.5 mV to 5.6 mV
        first step with the measured I/gm, and a 4.3 mV part keeps code 0.

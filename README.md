@@ -12,7 +12,10 @@ Every block exists as hand-written transistors and the whole converter
 converts in ngspice at the three corners. The comparator with both trim banks
 is drawn by a klayout.db script and is clean in DRC and LVS, but its extracted
 netlist does not decide at the slow corner, so every row still runs on the
-schematic. The model, the logic's own testbench and flow, and the datasheet
+schematic. With the drawn comparator the trim span falls short of 25 mV
+each way at slow, and the converter's codes at slow, quiet and under ripple,
+are more than 1 LSB off, because its decisions reach the logic's registers
+too late for the capturing edge. The model, the logic's own testbench and flow, and the datasheet
 are still to come (section 5).
 
 ## 1. Block diagram
@@ -46,7 +49,7 @@ layout rows, and none from the model.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Trim span each way (`cmp_trim.span_mv`) | >= 25 mV | 35.41 | 25.90 | 45.61 | cmp_trim |
+| Trim span each way (`cmp_trim.span_mv`) | >= 25 mV | 35.41 | 25.90 (b) | 45.61 | cmp_trim |
 | First trim step at 27 C, 1.8 V (`cmp_trim.shift_p01_mv`) | <= 3.4 mV (budget) | 3.14 | 2.93 (ss) | 3.36 (ff) | cmp_trim --at |
 | Trimmed offset, worst of 10 seeds (`cmp_search.trimmed_offset_mv`) | <= 4 mV | 2.93 | 2.38 | **5.98** | cmp_search |
 | Untrimmed offset, worst of 10 seeds (`cmp_search.untrimmed_offset_mv`) | reported | 5.27 | 4.10 | 9.96 | cmp_search |
@@ -54,12 +57,12 @@ layout rows, and none from the model.
 | Comparator noise, estimate from .noise (`cmp_noise.noise_mv`) | <= 0.5 mV (stretch) | 0.162 | 0.115 | 0.226 | cmp_noise |
 | I/gm of the input pair (`cmp_bias.i_over_gm_mv`) | printed (own) | 58.9 | 43.4 | 80.3 | cmp_bias |
 | Kickback at codes -15, 0, +15 (`cmp_kickback.kickback_mv`) | <= 1 mV at fast (own) | 0.29 | 0.08 | 0.67 | cmp_kickback |
-| Eight DC inputs (`adc_dc.code_error_lsb`) | <= 1 LSB | 0 | 0 | 0 | adc_dc |
+| Eight DC inputs (`adc_dc.code_error_lsb`) | <= 1 LSB | 0 | 0 (b) | 0 | adc_dc |
 | Unresolved strobes (`adc_dc.unresolved_strobes`) | 0 (own) | 0 | 24 | 0 | adc_dc |
 | Wrong decisions (`adc_dc.wrong_decisions`) | 0 (own) | 0 | 0 | 0 | adc_dc |
 | DAC line glitches (`adc_dc.dac_glitches`) | 0 (own) | 0 | 0 | 0 | adc_dc |
-| Power at 5 MS/s (`adc_dc.power_uw`) | <= 400 uW at tt | 88.9 | 69.3 | 144.4 | adc_dc |
-| Code shift under ripple (`adc_ripple.code_shift_lsb`) | <= 1 LSB | 0 (a) | 0 (a) | 0 (a) | adc_ripple |
+| Power at 5 MS/s (`adc_dc.power_uw`) (c) | <= 400 uW at tt | 88.9 | 69.3 | 144.4 | adc_dc |
+| Code shift under ripple (`adc_ripple.code_shift_lsb`) | <= 1 LSB | 0 (a) | 0 (a, b) | 0 (a) | adc_ripple |
 | Input gates of one side (`switch_ron.gate_ron_ohm`) | <= 2000 Ohm (own) | 131.1 | 152.2 | 126.8 | switch_ron |
 | MSB reference switches (`switch_ron.reference_ron_ohm`) | <= 2000 Ohm (own) | 1079.7 | 1433.3 | 922.0 | switch_ron |
 | Top switch (`switch_ron.top_ron_ohm`) | <= 3000 Ohm (own) | 314.3 | 485.7 | 286.7 | switch_ron |
@@ -76,6 +79,13 @@ bootstrap, made before the last change to the weighted bottom switches
 figures. Under ripple at slow 69 strobes of the three runs are unresolved
 3 ns after the strobe, with every captured bit right (`signoff/pending`); the
 clean-clone CI run of commit 7039e05 read 70.
+
+(b) The schematic's figure. The drawn comparator, extracted, fails each of
+these three rows at slow (`comparator_extracted` in `signoff/pending`).
+
+(c) The logic as the kit's cell netlists, which carry no wiring, and the
+schematic comparator. A drawn macro, with its cells and comparator
+extracted, draws more.
 
 The comparator figures are from single-bench runs of the comparator with
 its fingers as drawn (design notes, note 1.16): a 20 um pair in four 5 um
