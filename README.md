@@ -15,8 +15,8 @@ netlist does not decide at the slow corner, so every row still runs on the
 schematic. With the drawn comparator the trim span falls short of 25 mV
 each way at slow, and the converter's codes at slow, quiet and under ripple,
 are more than 1 LSB off, because its decisions reach the logic's registers
-too late for the capturing edge. The model, the logic's own testbench and flow, and the datasheet
-are still to come (section 5).
+too late for the capturing edge. The model, the logic's own testbench and
+flow, and the datasheet are still to come (section 5).
 
 ## 1. Block diagram
 
@@ -83,8 +83,8 @@ clean-clone CI run of commit 7039e05 read 70.
 (b) The schematic's figure. The drawn comparator, extracted, fails each of
 these three rows at slow (`comparator_extracted` in `signoff/pending`).
 
-(c) The logic as the kit's cell netlists, which carry no wiring, and the
-schematic comparator. A drawn macro, with its cells and comparator
+(c) Drawn by the logic as the kit's cell netlists, which carry no wiring,
+and the schematic comparator. A drawn macro, with its cells and comparator
 extracted, draws more.
 
 The comparator figures are from single-bench runs of the comparator with
