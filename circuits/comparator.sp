@@ -15,7 +15,10 @@
 * the pair's triode region. Above it the gate-drain overlap of each input
 * device is matched by a cancel device of half its width, with source and
 * drain tied to the other integration node, so the nodes of a fully trimmed
-* comparator can fall apart without moving the inputs apart.
+* comparator can fall apart without moving the inputs apart. The cancel
+* devices are regular-Vt: a low-Vt channel would form under them once the
+* faster node falls below the input less its threshold, as it does after a
+* decision at 1.62 V and 125 C, and pull that input after the node.
 *
 * The wire loads Cw* are estimates and go once the comparator is drawn.
 
@@ -25,10 +28,10 @@
 * Integrating first stage
 * ----------------------------------------------------------------------------
 
-Xinput_p     integ_p inp     tail    vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4 ad=2.9  as=4.35  pd=21.16 ps=31.74  $ wide and short for current in weak inversion at slow, 10 um2 for 3 mV offset sigma over 20 seeds at ff and 27 C; four 5 um fingers as drawn, 0.35 ns slower at slow than the 10 um bin
-Xinput_n     integ_n inn     tail    vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4 ad=2.9  as=4.35  pd=21.16 ps=31.74  $ mirror of Xinput_p
-Xcancel_p    integ_n inp     integ_n vss sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16  $ two overlaps of half the width equal one gate-drain overlap of Xinput_p
-Xcancel_n    integ_p inn     integ_p vss sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16  $ mirror of Xcancel_p
+Xinput_p     integ_p inp     tail    vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4 ad=4.2  as=4.35  pd=21.68 ps=31.74  $ wide and short for current in weak inversion at slow, 10 um2 for 3 mV offset sigma over 20 seeds at ff and 27 C; four 5 um fingers as drawn, 0.35 ns slower at slow than the 10 um bin
+Xinput_n     integ_n inn     tail    vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  nf=4 ad=4.2  as=4.35  pd=21.68 ps=31.74  $ mirror of Xinput_p
+Xcancel_p    integ_n inp     integ_n vss sky130_fd_pr__nfet_01v8     w=10   l=0.5  nf=2 ad=2.1  as=2.1  pd=10.84 ps=10.84  $ two overlaps of half the width equal one gate-drain overlap of Xinput_p; regular Vt, so no channel forms when integ_n falls low
+Xcancel_n    integ_p inn     integ_p vss sky130_fd_pr__nfet_01v8     w=10   l=0.5  nf=2 ad=2.1  as=2.1  pd=10.84 ps=10.84  $ mirror of Xcancel_p
 Xtail        tail    tail_on vss     vss sky130_fd_pr__nfet_01v8     w=4.8  l=0.3  nf=2 ad=0.7  as=1.39 pd=5.38  ps=10.76  $ triode, 4.8 um gains 0.45 ns at slow over 2.4 um, and 7.2 um raised the kick at full trim over 1 mV at fast; short so that its turn-on lifts the tail little
 Xtail_pre    tail    clk     vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.12 as=0.12 pd=1.42  ps=1.42   $ holds the pair off in reset, so its input capacitance does not follow the signal
 Xprecharge_p integ_p pre_b   vdd     vdd sky130_fd_pr__pfet_01v8     w=7.56 l=0.15 nf=4 ad=1.1  as=1.64 pd=8.72  ps=13.08  $ carries the pair's channel charge while the tail falls, lift 80 mV at fast with 1.15 V on the input

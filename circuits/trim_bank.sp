@@ -43,24 +43,24 @@ Xnand3_nb stack3 sel  vss    vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 a
 * Unit capacitors, gate on the node, bit i has 2^i units
 * ----------------------------------------------------------------------------
 
-Xcap0_0 drive0 node drive0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ first step 3.36 mV at ff, 27 C and 1.8 V against a span of 25.90 mV at slow
+Xcap0_0 drive0 node drive0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ length sets the unit's share of the node: first step at ff, 27 C and 1.8 V within 3.4 mV, span at slow over 25 mV
 
-Xcap1_0 drive1 node drive1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap1_1 drive1 node drive1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap1_0 drive1 node drive1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcap1_1 drive1 node drive1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-Xcap2_0 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap2_1 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap2_2 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap2_3 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap2_0 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcap2_1 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcap2_2 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcap2_3 drive2 node drive2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-Xcap3_0 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_1 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_2 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_3 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_4 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_5 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_6 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
-Xcap3_7 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of Xcap0_0
+Xcap3_0 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcap3_1 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcap3_2 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcap3_3 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcap3_4 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcap3_5 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcap3_6 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcap3_7 drive3 node drive3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.04 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -19,7 +19,7 @@ import klayout.db as db
 DEVICES = {
     # role             kind    w      l      fingers     netlist devices
     "input":         ("nlvt",  20.0,  0.5,   4),      # Xinput_n, Xinput_p
-    "cancel":        ("nlvt",  10.0,  0.5,   2),      # Xcancel_n, Xcancel_p
+    "cancel":        ("n",     10.0,  0.5,   2),      # Xcancel_n, Xcancel_p
     "tail":          ("n",     4.8,   0.3,   2),      # Xtail
     "tail_pre":      ("p",     0.42,  0.15,  1),      # Xtail_pre
     "precharge":     ("p",     7.56,  0.15,  4),      # Xprecharge_n, Xprecharge_p
@@ -57,7 +57,7 @@ DEVICES = {
 # Trim capacitor unit (Xcap*) and the number of units in bits 0 to 3
 CAP_KIND  = "nlvt"
 CAP_W     = 0.42
-CAP_L     = 1.0
+CAP_L     = 1.04
 CAP_UNITS = (1, 2, 4, 8)
 
 # ----------------------------------------------------------------------------
@@ -85,6 +85,7 @@ ENDCAP      = 130
 IMPLANT     = 125
 WELL        = 180
 LVT         = 180
+VT_STEP     = 420    # low-Vt gate to regular gate across diffusion, lvtn.3b
 TAP_WIDTH   = 410
 TRACK_WIDTH = 200
 VIA_PAD     = 320    # met1 and met2 around a via
@@ -311,9 +312,10 @@ def pair_fingers(row):
     tail, input_n fingers. Row 0 has input_p on the left and row 1 on the
     right, so the group is common-centroid and each half is the mirror image
     of the other. In each shared drain sits a cancel finger gated by the
-    other input, with that drain on both sides of it."""
+    other input, with that drain on both sides of it. The cancel fingers are
+    regular-Vt, so the drains beside them are VT_STEP wide."""
     kind, width, length, count = DEVICES["input"]
-    _, cancel_width, cancel_length, cancels = DEVICES["cancel"]
+    cancel_kind, cancel_width, cancel_length, cancels = DEVICES["cancel"]
     size = (um(width / count), um(length))
     if um(cancel_width / cancels) != size[0]:
         raise ValueError("cancel fingers must be as wide as input fingers")
@@ -323,9 +325,9 @@ def pair_fingers(row):
         ends = ends[::-1]
     for index in range(len(half) - 1, 0, -1):
         if half[index][2] == "integ_p" and len(half) < count // 2 + cancels // 2:
-            half.insert(index, (size[0], um(cancel_length), "integ_p", "inn", "integ_p"))
+            half.insert(index, (size[0], um(cancel_length), "integ_p", "inn", "integ_p", cancel_kind))
     rename, swap = lambda net: net.replace("integ_p", "integ_n"), {"inp": "inn", "inn": "inp"}
-    other = [(w, l, rename(right), swap[gate], rename(left)) for w, l, left, gate, right in reversed(half)]
+    other = [(w, l, rename(right), swap[gate], rename(left), *own) for w, l, left, gate, right, *own in reversed(half)]
     return kind, (half + other if row == 0 else other + half), size
 
 
@@ -375,14 +377,20 @@ class Group:
         self.last = kind
 
     def island(self, kind, fingers, flip):
-        """fingers: (width, length, left net, gate net, right net); neighbours share a net."""
+        """fingers: (width, length, left net, gate net, right net[, kind]); neighbours
+        share a net. A finger's own kind overrides the island's, and a low-Vt
+        gate keeps VT_STEP from a regular one across their shared diffusion."""
+        kinds = [finger[5] if len(finger) > 5 else kind for finger in fingers]
+        mixed = len({is_lvt(own) for own in kinds}) > 1
         self.advance(kind)
         width, left = fingers[0][0], self.x
         level = (lambda y: width - y) if flip else (lambda y: y)
         gate_side, contact_side = ("up", "down") if flip else ("down", "up")
         x = left + END_SD
         columns = [(x - 140, fingers[0][2])]
-        for index, (_, length, _, gate, right) in enumerate(fingers):
+        for index, (_, length, _, gate, right, *_) in enumerate(fingers):
+            if mixed and is_lvt(kinds[index]):
+                self.boxes["lvt"].append(db.Box(x, 0, x + length, width))
             poly = (-ENDCAP, level(HEAD_POLY[1])) if flip else (HEAD_POLY[1], width + ENDCAP)
             self.shapes.box("poly", x, poly[0], x + length, poly[1])
             gate_contact(self.shapes, x + length // 2, length, level)
@@ -394,6 +402,8 @@ class Group:
                 x += END_SD
             else:
                 step = max(INNER_SD, PIN_PITCH - length)
+                if is_lvt(kinds[index]) != is_lvt(kinds[index + 1]):
+                    step = max(step, VT_STEP)
                 columns.append((x + step // 2, right))
                 x += step
         self.shapes.box("diff", left, 0, x, width)
@@ -405,7 +415,7 @@ class Group:
             heads = self.boxes["npc"][-len(fingers):]
             self.boxes["npc"][-len(fingers):] = [db.Box(min(heads) - 235, level(HEAD_NPC[1]), max(heads) + 235, level(HEAD_NPC[0]))]
         self.boxes["device"].append(db.Box(left, 0, x, width))
-        if is_lvt(kind):
+        if is_lvt(kind) and not mixed:
             self.boxes["lvt"].append(db.Box(left, 0, x, width))
         self.spans.append((left, x))
         self.x = x
