@@ -11,10 +11,8 @@ specification's ranges also allow the crossings below, which ``make
 crossings`` runs once on each block's shortest benches through ``signoff sim
 ... --at`` and a scratch configuration with two extra corners for the
 opposite resistor and capacitor set. The runs recorded here were made on the
-schematic and are not part of CI. They were made on the circuits of commit
-7039e05 (design notes, notes 1.16, 2.5 and 2.9): ``stress`` with
-``scripts/crossings.py`` after the bottom-switch change, and the other
-benches with ``make crossings``'s script on that commit.
+schematic and are not part of CI. They were made with ``make crossings`` on
+the circuits of commit 4bd2f30 (design notes, note 1.18).
 
 The following table names the crossings.
 
@@ -86,23 +84,23 @@ its row.
      - 485.7
      - 286.7
    * - trim_span, mV (25, budget 27)
-     - 39.24
-     - 42.13
-     - 32.40
-     - 25.88 (a)
-     - 45.63
+     - 39.06
+     - 42.32
+     - 32.44
+     - 25.66 (a)
+     - 45.82
    * - decision_time, ns (5, budget 4)
-     - 2.26
-     - 1.46
-     - 1.89
-     - 4.55 (a)
-     - 1.28
+     - 2.31
+     - 1.48
+     - 1.93
+     - 4.70 (a)
+     - 1.30
    * - cmp_kickback, mV (1)
-     - **1.86**
-     - **2.44**
+     - 0.49
+     - 0.59
      - 0.10
-     - 0.08
-     - 0.64
+     - 0.10
+     - 0.09
    * - stress_voltage, V (0.1)
      - 0.088
      - 0.075
@@ -117,24 +115,24 @@ its row.
      - 0.185
 
 (a) Within the specification's limit and over the project's budget, as at
-the locked slow corner (25.90 mV and 4.54 ns).
+the locked slow corner (README, section 2).
 
 3. What failed
 ==============
 
-The kickback of the comparator at full trim exceeds 1 mV at both hot
-crossings with 1.62 V (1.86 mV at ss and 2.44 mV at ff), where the locked
-fast corner (1.98 V) reads 0.67 mV. At 1.62 V and 125 C the latch fires after
-about 0.9 V of fall, and the tail keeps pulling the faster integration node
-into the input device's triode region until tail_on falls (design notes,
-note 1.15). With an earlier comparator, two NMOS that pull tail_on down
-straight from the latch nodes cut the kick to 1.55 mV at ff and 1.39 mV at ss
-in scratch runs of the bench and slowed the comparator at slow by 0.2 ns, so
-they were not kept. The stress row, which missed at ff, 1.98 V, -40 C and
-at ss with low R and C on inverter kicks in the weighted bottom switches,
-was run again after their repair (design notes, note 2.9) and now holds at
-every crossing, with almost no margin at ff (0.0997 V); the bootstrap's
-gate-line cascode no longer misses anywhere (0.297 V and 0.144 V before).
-The kickback is listed in ``signoff/pending`` as crossing_kickback.
-Everything else holds at every crossing. The converter itself (``adc_dc``)
-was not run at the crossings.
+Nothing misses at the crossings on these circuits. On the circuits of
+commit 7039e05 the comparator's kick at full trim missed 1 mV at both hot
+crossings with 1.62 V (1.86 mV at ss and 2.44 mV at ff), where the faster
+integration node fell low enough after a decision for a channel to form
+under its low-Vt cancel device. The cancel devices are now regular-Vt
+(design notes, note 1.18), and both crossings are kept as the row
+cmp_kickback_low_supply_hot in ``signoff/sar_adc.toml``. ``make
+crossings`` also ran the bench at 1.62 V and 125 C with the opposite
+resistor and capacitor sets: 0.49 mV at ss and 0.66 mV at ff. The stress
+row holds at every crossing, with almost no margin at ff (0.0997 V).
+
+The converter (``adc_dc``) was run once at each of the two hot crossings
+with 1.62 V, by ``signoff sim ... adc_dc --corner fast --at vdd=1.62`` and
+``--corner slow --at temp=125``, on the same circuits. At both the eight
+codes were exact, with no unresolved strobe, no wrong decision and no DAC
+glitch, and the converter drew 88.4 uW at ff and 77.0 uW at ss.

@@ -70,7 +70,7 @@ noise is now referred to the comparator pins through an ac analysis, which
 gives 0.21 mV at tt.
 
 1.8 Floating tail made the input capacitance follow the signal
----------------------------------------------------------------
+--------------------------------------------------------------
 
 ``adc_dc`` at fast read 3 LSB (codes 12, 48, 81, 114, 141, 173, 211 and
 248 for 10, 45, 80, 115, 140, 175, 210 and 245). A two-conversion run at
@@ -99,7 +99,7 @@ again. With the step control every input converts exactly at tt, slow and
 fast (``adc_dc``).
 
 1.10 Integration nodes lifted above vdd at the strobe
-----------------------------------------------------
+-----------------------------------------------------
 
 With the tail held at vdd in reset (note 1.8), the input pair's channel forms
 anew at every strobe, and in saturation the kit's models draw 40 % of that
@@ -248,6 +248,55 @@ trimmed_offset at fast cannot both be met. This is the third recorded
 attempt (notes 1.13, 1.14 and this one), and the row stays open. The best
 figure recorded, 5.20 mV, came with the wider pair, which the converter
 cannot take (note 1.16).
+
+1.18 Cancel devices inverted after a decision at 1.62 V and 125 C
+-----------------------------------------------------------------
+
+``make crossings`` on commit 7039e05 read 2.44 mV of kick at full trim at
+ff, 1.62 V, 125 C and 1.86 mV at ss, 1.62 V, 125 C, and note 1.15 put it
+down to the tail pulling the faster node into the pair's triode region. The
+waveforms say otherwise. ``signoff sim ... cmp_kickback --corner fast --at
+vdd=1.62`` on commit 61800b6 read 2.44 mV in all, 0.45 mV of it before the
+latch split and 0.0004 mV left after the reset. A scratch copy of that run's
+deck at code +15 showed the plates' difference move 0.41 mV until the latch
+nodes split by half the supply and 2.44 mV 0.35 ns later, when the tail
+stopped, while the faster node, integ_n, fell from 0.86 V to 0.29 V. The
+sign was that of inp falling, and inp's only direct path to integ_n is its
+cancel device. Once integ_n falls below inp less a low-Vt threshold, about
+0.4 V there, a channel forms under the cancel device and its whole gate
+capacitance, about 40 fF against 5 fF of overlap, follows the node. At ff,
+1.98 V, 125 C the same deck stopped the node at 0.52 V and read 0.67 mV. In
+the same deck the cancel devices removed gave +5.90 mV (the pair's own
+overlap and triode), low-Vt cancel devices -2.44 mV and regular-Vt cancel
+devices -0.60 mV.
+
+The cancel devices are now regular-Vt nfet_01v8 of the same size. In the
+drawing each cancel finger keeps 0.42 um of drain on either side to the
+low-Vt input fingers (lvtn.3b asks 0.415 um), and the schematic gives the
+wider drains' areas. Both added node capacitance: the span at slow fell from
+25.90 mV to 25.06 mV and the first step at ff, 27 C and 1.8 V from 3.36 mV
+to 3.26 mV (``signoff sim ... cmp_trim`` in the work tree before the
+commit), so the trim unit went from 1.0 um to 1.04 um of length, which reads
+25.68 mV and 3.38 mV. The decision at slow went from 4.54 ns to 4.69 ns. The
+drawing grew from 2194 um2 to 2216 um2, and its systematic offset
+(``layout_offset``) from 0.20 mV at tt and 0.04 mV at fast to 0.51 mV and
+0.90 mV. A scratch copy with low-Vt cancel devices in the new geometry read
+the same 0.51 mV and 0.90 mV, and one in the old geometry 0.20 mV and 0.04
+mV, so the offset follows the channel router's new tracks beside the wider
+drains, not the device.
+
+The change of model also moved every seed's mismatch. ``signoff sim ...
+cmp_search --corner fast --samples 10`` read untrimmed offsets of 0.27 mV
+and 9.96 mV for seeds 3 and 7 on commit 61800b6 and 4.57 mV and 7.15 mV on
+commit 4bd2f30, while a scratch copy with low-Vt cancel devices in the new
+geometry and the new unit read the old seeds' offsets exactly. Whether the
+low-Vt devices' own mismatch or a new draw of the kit's mismatch parameters
+moved them was not separated. The ten seeds of ``cmp_search`` now meet 4 mV
+at every corner (3.16 mV at fast), which does not answer note 1.17: ``make
+mismatch SEEDS=50 CORNERS=fast`` left seed 16, which kept code 0 at 27 C, at
+4.34 mV, and two more at 3.87 mV. The figures of the committed circuit at
+each corner and crossing are in the README's results table and the
+crossed-corners record.
 
 2. DAC and switches
 ===================
@@ -400,14 +449,14 @@ plates reach VCM, which a hand estimate puts at -0.24 V on a VREFN plate. It
 was not simulated.
 
 2.9 Inverter outputs lifted in the weighted bits
------------------------------------------------
+------------------------------------------------
 
 With the bootstrap mended, ``stress`` read 0.133 V at slow on bit 6's Xro_n
 and 0.101 V to 0.118 V on the refn_off and vcm_off inverters of bits 1 to 4,
 and 0.111 V at ff, 1.98 V, -40 C on bit 7's Xoff_n. At ss and -40 C,
-Vtn + |Vtp| is about vdd, so a regular NMOS turned on only after the PMOS
-beside it had let go, and the rising input's overlap lifted the floating
-output. The NMOS that takes vcm_off, refn_off or gate_input low is now
+the NMOS threshold plus the PMOS threshold's magnitude is about vdd, so a
+regular NMOS turned on only after the PMOS beside it had let go, and the
+rising input's overlap lifted the floating output. The NMOS that takes vcm_off, refn_off or gate_input low is now
 low-Vt in every weighted bit. Three more kicks then showed:
 
 - In bits 1 and 2 a fast gate_vcm edge still lifted the small vcm_off node.

@@ -42,7 +42,7 @@ The following table holds the first review's findings.
        too little to integrate 0.8 V in time.
      - serious
      - The pair is nfet_01v8_lvt near L = 1 um. Kickback is simulated.
-     - ``cmp_decision`` at slow, ``cmp_kickback`` at fast
+     - ``cmp_decision`` at slow, ``cmp_kickback`` at every corner
    * - R3
      - A linear trim law leaves a 7.3 mV part at 4.3 mV at slow.
      - serious
@@ -159,8 +159,7 @@ The following table holds the cases found in the second reading of the plan.
      - serious
      - The ripple phase is set in every conversion so that its edges fall at
        39.5 ns and 191 ns, with both polarities.
-     - ``adc_ripple``, which shows a 4 LSB shift at fast (listed in
-       ``signoff/pending``)
+     - ``adc_ripple`` (row ripple) at every corner
 
 4. Findings of the review of the first cut
 ==========================================
@@ -224,9 +223,10 @@ following table holds the findings.
        peaked at 7.2 mV at ff, 1.98 V, -40 C.
      - serious
      - The bench runs at codes -15, 0 and +15.
-     - ``cmp_kickback`` at fast and ``cmp_kickback_cold`` at fast and -40 C;
-       ``make crossings`` (it misses at both hot crossings with 1.62 V,
-       listed)
+     - ``cmp_kickback`` at every corner, ``cmp_kickback_cold`` at fast and
+       -40 C, and ``cmp_kickback_low_supply_hot`` at ss and ff with 1.62 V
+       and 125 C, where low-Vt cancel devices inverted (design notes, note
+       1.18); ``make crossings``
    * - R17
      - The trim drifts with the pair's I/gm, and each bank bit was one
        device scaled in length, whose end effects weigh eight times more in

@@ -42,57 +42,60 @@ at edge 10. The logic is 1153 transistors as kit cells.
 ## 2. Results
 
 The table below gives each row of the specification and the project's own
-checks, from `signoff sim` runs of the schematic (three corners each; the
-converter rows on the whole transistor converter with the synthesised logic
-as kit-cell transistors). No figure comes from an extracted layout except the
-layout rows, and none from the model.
+checks on the schematic (the converter rows on the whole transistor
+converter with the synthesised logic as kit-cell transistors). No figure
+comes from an extracted layout except the layout rows, and none from the
+model. Unless the Run column says otherwise, a figure comes from one
+`signoff run signoff/sar_adc.toml -j 6` of the circuits of commit 4bd2f30;
+the rows that it judges at one corner only were run at the other corners by
+`signoff sim` on the same circuits, and "--at" marks a run with a changed
+supply or temperature.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Trim span each way (`cmp_trim.span_mv`) | >= 25 mV | 35.41 | 25.90 (b) | 45.61 | cmp_trim |
-| First trim step at 27 C, 1.8 V (`cmp_trim.shift_p01_mv`) | <= 3.4 mV (budget) | 3.14 | 2.93 (ss) | 3.36 (ff) | cmp_trim --at |
-| Trimmed offset, worst of 10 seeds (`cmp_search.trimmed_offset_mv`) | <= 4 mV | 2.93 | 2.38 | **5.98** | cmp_search |
-| Untrimmed offset, worst of 10 seeds (`cmp_search.untrimmed_offset_mv`) | reported | 5.27 | 4.10 | 9.96 | cmp_search |
-| Decision time, 1 mV at full trim (`cmp_decision.decision_ns`) | <= 5 ns at slow | 2.02 | 4.54 | 1.29 | cmp_decision |
-| Comparator noise, estimate from .noise (`cmp_noise.noise_mv`) | <= 0.5 mV (stretch) | 0.162 | 0.115 | 0.226 | cmp_noise |
+| Trim span each way (`cmp_trim.span_mv`) | >= 25 mV | 35.33 | 25.68 (a) | 45.80 | cmp_trim |
+| First trim step at 27 C, 1.8 V (`cmp_trim.shift_p01_mv`) | <= 3.4 mV (budget) | 3.14 | 2.91 (ss) | 3.38 (ff) | cmp_trim --at |
+| Trimmed offset, worst of 10 seeds (`cmp_search.trimmed_offset_mv`) | <= 4 mV | 2.62 | 2.77 | 3.16 (b) | cmp_search |
+| Untrimmed offset, worst of 10 seeds (`cmp_search.untrimmed_offset_mv`) | reported | 4.96 | 4.10 | 7.15 | cmp_search |
+| Decision time, 1 mV at full trim (`cmp_decision.decision_ns`) | <= 5 ns at slow | 2.07 | 4.69 | 1.31 | cmp_decision |
+| Comparator noise, estimate from .noise (`cmp_noise.noise_mv`) | <= 0.5 mV (stretch) | 0.160 | 0.113 | 0.224 | cmp_noise |
 | I/gm of the input pair (`cmp_bias.i_over_gm_mv`) | printed (own) | 58.9 | 43.4 | 80.3 | cmp_bias |
-| Kickback at codes -15, 0, +15 (`cmp_kickback.kickback_mv`) | <= 1 mV at fast (own) | 0.29 | 0.08 | 0.67 | cmp_kickback |
-| Eight DC inputs (`adc_dc.code_error_lsb`) | <= 1 LSB | 0 | 0 (b) | 0 | adc_dc |
+| Kickback at codes -15, 0, +15 (`cmp_kickback.kickback_mv`) | <= 1 mV (own) | 0.086 | 0.087 | 0.089 | cmp_kickback |
+| Kickback at fast and -40 C (`cmp_kickback_cold`) | <= 1 mV (own) | | | 0.10 | cmp_kickback --at |
+| Kickback at 1.62 V and 125 C (`cmp_kickback_low_supply_hot`) | <= 1 mV (own) | | 0.49 (ss) | 0.59 (ff) | cmp_kickback --at |
+| Eight DC inputs (`adc_dc.code_error_lsb`) | <= 1 LSB | 0 | 0 (a) | 0 | adc_dc |
 | Unresolved strobes (`adc_dc.unresolved_strobes`) | 0 (own) | 0 | 24 | 0 | adc_dc |
 | Wrong decisions (`adc_dc.wrong_decisions`) | 0 (own) | 0 | 0 | 0 | adc_dc |
 | DAC line glitches (`adc_dc.dac_glitches`) | 0 (own) | 0 | 0 | 0 | adc_dc |
-| Power at 5 MS/s (`adc_dc.power_uw`) (c) | <= 400 uW at tt | 88.9 | 69.3 | 144.4 | adc_dc |
-| Code shift under ripple (`adc_ripple.code_shift_lsb`) | <= 1 LSB | 0 (a) | 0 (a, b) | 0 (a) | adc_ripple |
+| Power at 5 MS/s (`adc_dc.power_uw`) (c) | <= 400 uW at tt | 88.9 | 69.9 | 144.3 | adc_dc |
+| Code shift under ripple (`adc_ripple.code_shift_lsb`) | <= 1 LSB | 0 | 0 (a) | 0 | adc_ripple |
+| Unresolved strobes under ripple (`adc_ripple.unresolved_strobes`) | 0 (own) | 0 | 70 | 0 | adc_ripple |
 | Input gates of one side (`switch_ron.gate_ron_ohm`) | <= 2000 Ohm (own) | 131.1 | 152.2 | 126.8 | switch_ron |
 | MSB reference switches (`switch_ron.reference_ron_ohm`) | <= 2000 Ohm (own) | 1079.7 | 1433.3 | 922.0 | switch_ron |
 | Top switch (`switch_ron.top_ron_ohm`) | <= 3000 Ohm (own) | 314.3 | 485.7 | 286.7 | switch_ron |
-| Top-plate droop over 19 ns (`top_leak.droop_mv`) | <= 1 mV at fast (own) | | | 0.0067 | top_leak |
+| Top-plate droop over 19 ns (`top_leak.droop_mv`) | <= 1 mV at fast (own) | | | 0.0065 | top_leak |
 | Device stress, worst over vdd (`stress.overstress_v`) | <= 0.1 V (own) | 0.090 | 0.098 | 0.0997 | stress |
 | Junction forward bias (`stress.forward_bias_v`) | <= 0.3 V (own) | 0.185 | 0.150 | 0.220 | stress |
-| Offset left by the search on injected offsets (`offset_injection.residual_mv`) | <= 4 mV (own) | 2.93 (a) | 3.55 (a) | 2.93 (a) | offset_injection |
-| Kickback at fast and -40 C (`cmp_kickback_cold`) | <= 1 mV (own) | | | 0.10 | cmp_kickback --at |
-| Comparator area, drawn (`comparator.area_um2`) | <= 2500 um2 | 2194 | | | signoff run comparator |
+| Offset left by the search on injected offsets (`offset_injection.residual_mv`) | <= 4 mV (own) | 2.93 | 3.55 | 2.93 | offset_injection |
+| Comparator area, drawn (`comparator.area_um2`) | <= 2500 um2 | 2216 | | | signoff run comparator |
 
-(a) From a `signoff run signoff/sar_adc.toml` of the same comparator and
-bootstrap, made before the last change to the weighted bottom switches
-(design notes, note 2.9); the CI log of this commit gives the present
-figures. Under ripple at slow 69 strobes of the three runs are unresolved
-3 ns after the strobe, with every captured bit right (`signoff/pending`); the
-clean-clone CI run of commit 7039e05 read 70.
-
-(b) The schematic's figure. The drawn comparator, extracted, fails each of
+(a) The schematic's figure. The drawn comparator, extracted, fails each of
 these three rows at slow (`comparator_extracted` in `signoff/pending`).
+
+(b) Met by a new draw of ten seeds. With the cancel devices' change of
+model every seed's untrimmed offset at fast moved (design notes, note
+1.18), so these ten parts are not the ten of which 2 missed 4 mV before
+(5.98 mV, note 1.17). That note's argument, that the search leaves up to
+one step, about 3.9 mV at fast, does not depend on the cancel devices, and
+fifty seeds at fast leave one over 4 mV (section 3).
 
 (c) Drawn by the logic as the kit's cell netlists, which carry no wiring,
 and the schematic comparator. A drawn macro, with its cells and comparator
 extracted, draws more.
 
-The comparator figures are from single-bench runs of the comparator with
-its fingers as drawn (design notes, note 1.16): a 20 um pair in four 5 um
-fingers, 0.7 um latch tails and a 0.42/1.0 um trim unit. The other rows come
-from `signoff sim` runs of the present circuits. The trimmed offset at fast
-(5.98 mV, 2 of 10 seeds over 4 mV) stands in `signoff/pending` after three
-recorded attempts (note 1.17). The SNDR and model rows have no model yet.
+The comparator is a 20 um pair in four 5 um fingers with regular-Vt cancel
+devices, 0.7 um latch tails and a 0.42/1.04 um trim unit (design notes,
+notes 1.16 and 1.18). The SNDR and model rows have no model yet.
 
 Every converter figure above comes from decks that put a breakpoint every
 0.25 ns for 2.5 ns after each falling clock edge, with a 0.5 ns maximum step
@@ -103,11 +106,11 @@ accuracy` reruns `adc_dc` at tt, slow and fast with both steps halved and
 reltol = 1e-5 and compares the codes and strobe figures; its result is in
 section 4.
 
-At slow the comparator takes 4.54 ns from the strobe to its output for
-1 mV at full trim, so 24 of 64 strobes still show the
-previous decision 3 ns after the strobe. Every captured bit agrees with its
-residue and every code is exact, so this is the comparator's speed at slow
-against the 3 ns window, and it is listed.
+At slow the comparator takes 4.69 ns from the strobe to its output for
+1 mV at full trim, so 24 of 64 strobes still show the previous decision
+3 ns after the strobe. Every captured bit agrees with its residue and every
+code is exact, so this is the comparator's speed at slow against the 3 ns
+window, and it is listed.
 
 ## 3. Running it
 
@@ -134,7 +137,11 @@ run's CPU time (user and system, with the core count) at the end.
 Three records are make targets outside CI: `make accuracy` (the step check
 above), `make crossings` (the short benches at the crossed corners, recorded
 in `doc/crossings.rst`) and `make mismatch` (200 seeds of the trim search at
-each corner, not run yet).
+each corner, not run with 200 yet). `make mismatch SEEDS=50 CORNERS=fast` on
+commit 4bd2f30 left 1 of 50 seeds over 4 mV at fast (seed 16, 4.34 mV,
+which kept code 0 at 27 C), with the next two at 3.87 mV, so the trimmed
+offset at fast is listed in `signoff/pending` although the ten seeds of CI
+meet it.
 
 ## 4. Verification
 
@@ -158,24 +165,24 @@ on with `alter` instead of `alterparam` and `reset`, which keeps the expanded
 netlist and saves about 125 s in each of its second and third runs. One trim
 search takes about 2 CPU-minutes, so `cmp_search` (10 seeds) and
 `offset_injection` (8 searches) at three corners add about 100 CPU-minutes.
-The clean-clone CI run of commit 7039e05 took 67 minutes of wall time on
-this eight-core machine and 331 CPU-minutes (327.7 user, 3.3 system, as
-`.ci/run` prints them), so `ci_time` stays in `signoff/pending`.
+The clean-clone CI run of commit 61800b6 took about 70 minutes of wall
+time on this eight-core machine and 379 CPU-minutes (374.6 user, 4.4
+system, as `.ci/run` prints them), so `ci_time` stays in
+`signoff/pending`.
 
-Numerical accuracy. `make accuracy` was run in full on commit 0b36dea, in a
-clean clone, before the comparator and bootstrap changes of design notes
-1.16 and 2.5; it has not been run again on the present circuits. Each
-corner's `adc_dc` ran from signoff's own deck and then again with tmax and
-fine_step halved (0.25 ns and 0.125 ns, the breakpoint window kept at 2.5 ns)
-and reltol = 1e-5. The following table gives the result (schematic).
+Numerical accuracy. `make accuracy` was run in full in the work tree on the
+circuits of commit 4bd2f30. Each corner's `adc_dc` ran from signoff's own
+deck and then again with tmax and fine_step halved (0.25 ns and 0.125 ns,
+the breakpoint window kept at 2.5 ns) and reltol = 1e-5. The following
+table gives the result (schematic).
 
 | Corner | Codes, both runs | Codes moved | Unresolved, wrong, glitches (base and finer) |
 |---|---|---|---|
 | tt | 10 45 80 115 140 175 210 245 | 0 | 0, 0, 0 and 0, 0, 0 |
-| slow | 10 45 80 115 140 175 210 245 | 0 | 22, 0, 0 and 22, 0, 0 |
+| slow | 10 45 80 115 140 175 210 245 | 0 | 24, 0, 0 and 24, 0, 0 |
 | fast | 10 45 80 115 140 175 210 245 | 0 | 0, 0, 0 and 0, 0, 0 |
 
-No code moved at any corner. The target reports slow as failed because 22
+No code moved at any corner. The target reports slow as failed because 24
 strobes are unresolved 3 ns after the strobe in both runs, the same count,
 which is the comparator's speed at slow (section 2), not the time step.
 
