@@ -165,10 +165,11 @@ on with `alter` instead of `alterparam` and `reset`, which keeps the expanded
 netlist and saves about 125 s in each of its second and third runs. One trim
 search takes about 2 CPU-minutes, so `cmp_search` (10 seeds) and
 `offset_injection` (8 searches) at three corners add about 100 CPU-minutes.
-The clean-clone CI run of commit 61800b6 took about 70 minutes of wall
-time on this eight-core machine and 379 CPU-minutes (374.6 user, 4.4
-system, as `.ci/run` prints them), so `ci_time` stays in
-`signoff/pending`.
+The clean-clone CI run of commit 5860141 took 38 minutes of wall time on
+this eight-core machine, with nothing else running, and 219 CPU-minutes
+(216.8 user, 2.4 system, as `.ci/run` prints them), so `ci_time` stays in
+`signoff/pending`. Runs made beside other work printed more: 379
+CPU-minutes for commit 61800b6.
 
 Numerical accuracy. `make accuracy` was run in full in the work tree on the
 circuits of commit 4bd2f30. Each corner's `adc_dc` ran from signoff's own
