@@ -165,11 +165,15 @@ on with `alter` instead of `alterparam` and `reset`, which keeps the expanded
 netlist and saves about 125 s in each of its second and third runs. One trim
 search takes about 2 CPU-minutes, so `cmp_search` (10 seeds) and
 `offset_injection` (8 searches) at three corners add about 100 CPU-minutes.
-The clean-clone CI run of commit 5860141 took 38 minutes of wall time on
-this eight-core machine, with nothing else running, and 219 CPU-minutes
-(216.8 user, 2.4 system, as `.ci/run` prints them), so `ci_time` stays in
-`signoff/pending`. Runs made beside other work printed more: 379
-CPU-minutes for commit 61800b6.
+Two clean-clone CI runs on this eight-core machine, with nothing else
+running, printed 219 CPU-minutes in 38 minutes of wall time (commit
+5860141; 216.8 user, 2.4 system, as `.ci/run` prints them) and 143
+CPU-minutes in 25 minutes (commit 8d88bec, the same benches; 141.8 user,
+1.7 system), in which the `adc_dc` run at tt took 4.5 minutes of wall time
+on its one thread. The same benches cost about half as much again in one
+run as in the other, and the run of commit 61800b6 printed 379
+CPU-minutes, so the budget is not held with margin and `ci_time` stays in
+`signoff/pending`.
 
 Numerical accuracy. `make accuracy` was run in full in the work tree on the
 circuits of commit 4bd2f30. Each corner's `adc_dc` ran from signoff's own
