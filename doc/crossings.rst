@@ -122,14 +122,14 @@ the locked slow corner (README, section 2).
 
 Nothing misses at the crossings on these circuits. On the circuits of
 commit 7039e05 the comparator's kick at full trim missed 1 mV at both hot
-crossings with 1.62 V (1.86 mV at ss and 2.44 mV at ff), where the faster
+crossings with 1.62 V, where the faster
 integration node fell low enough after a decision for a channel to form
 under its low-Vt cancel device. The cancel devices are now regular-Vt
 (design notes, note 1.18), and both crossings are kept as the row
 cmp_kickback_low_supply_hot in ``signoff/sar_adc.toml``. ``make
 crossings`` also ran the bench at 1.62 V and 125 C with the opposite
 resistor and capacitor sets: 0.49 mV at ss and 0.66 mV at ff. The stress
-row holds at every crossing, with almost no margin at ff (0.0997 V).
+row holds at every crossing, with almost no margin at ff.
 
 The converter (``adc_dc``) was run once at each of the two hot crossings
 with 1.62 V, by ``signoff sim ... adc_dc --corner fast --at vdd=1.62`` and

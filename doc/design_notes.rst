@@ -276,11 +276,10 @@ low-Vt input fingers (lvtn.3b asks 0.415 um), and the schematic gives the
 wider drains' areas. Both added node capacitance: the span at slow fell from
 25.90 mV to 25.06 mV and the first step at ff, 27 C and 1.8 V from 3.36 mV
 to 3.26 mV (``signoff sim ... cmp_trim`` in the work tree before the
-commit), so the trim unit went from 1.0 um to 1.04 um of length, which reads
-25.68 mV and 3.38 mV. The decision at slow went from 4.54 ns to 4.69 ns. The
-drawing grew from 2194 um2 to 2216 um2, and its systematic offset
-(``layout_offset``) from 0.20 mV at tt and 0.04 mV at fast to 0.51 mV and
-0.90 mV. A scratch copy with low-Vt cancel devices in the new geometry read
+commit), so the trim unit went from 1.0 um to 1.04 um of length, which restores
+both (README, section 2). The decision at slow rose by 0.15 ns. The drawing
+grew by 22 um2, and its systematic offset, extracted (``layout_offset``),
+from 0.20 mV at tt and 0.04 mV at fast to 0.51 mV and 0.90 mV. A scratch copy with low-Vt cancel devices in the new geometry read
 the same 0.51 mV and 0.90 mV, and one in the old geometry 0.20 mV and 0.04
 mV, so the offset follows the channel router's new tracks beside the wider
 drains, not the device.
@@ -291,12 +290,10 @@ and 9.96 mV for seeds 3 and 7 on commit 61800b6 and 4.57 mV and 7.15 mV on
 commit 4bd2f30, while a scratch copy with low-Vt cancel devices in the new
 geometry and the new unit read the old seeds' offsets exactly. Whether the
 low-Vt devices' own mismatch or a new draw of the kit's mismatch parameters
-moved them was not separated. The ten seeds of ``cmp_search`` now meet 4 mV
-at every corner (3.16 mV at fast), which does not answer note 1.17: ``make
-mismatch SEEDS=50 CORNERS=fast`` left seed 16, which kept code 0 at 27 C, at
-4.34 mV, and two more at 3.87 mV. The figures of the committed circuit at
-each corner and crossing are in the README's results table and the
-crossed-corners record.
+moved them was not separated. The ten seeds of ``cmp_search`` now meet 4 mV at every corner, which does
+not answer note 1.17: fifty seeds at fast leave one over 4 mV (README,
+section 3). The figures of the committed circuit at each corner and crossing
+are in the README's results table and the crossed-corners record.
 
 2. DAC and switches
 ===================

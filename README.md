@@ -62,7 +62,7 @@ supply or temperature.
 | I/gm of the input pair (`cmp_bias.i_over_gm_mv`) | printed (own) | 58.9 | 43.4 | 80.3 | cmp_bias |
 | Kickback at codes -15, 0, +15 (`cmp_kickback.kickback_mv`) | <= 1 mV (own) | 0.086 | 0.087 | 0.089 | cmp_kickback |
 | Kickback at fast and -40 C (`cmp_kickback_cold`) | <= 1 mV (own) | | | 0.10 | cmp_kickback --at |
-| Kickback at 1.62 V and 125 C (`cmp_kickback_low_supply_hot`) | <= 1 mV (own) | | 0.49 (ss) | 0.59 (ff) | cmp_kickback --at |
+| Kickback at 1.62 V and 125 C (`cmp_kickback_low_supply_hot`) | <= 1 mV (own) | | (d) | (d) | cmp_kickback --at |
 | Eight DC inputs (`adc_dc.code_error_lsb`) | <= 1 LSB | 0 | 0 (a) | 0 | adc_dc |
 | Unresolved strobes (`adc_dc.unresolved_strobes`) | 0 (own) | 0 | 24 | 0 | adc_dc |
 | Wrong decisions (`adc_dc.wrong_decisions`) | 0 (own) | 0 | 0 | 0 | adc_dc |
@@ -85,13 +85,17 @@ these three rows at slow (`comparator_extracted` in `signoff/pending`).
 (b) Met by a new draw of ten seeds. With the cancel devices' change of
 model every seed's untrimmed offset at fast moved (design notes, note
 1.18), so these ten parts are not the ten of which 2 missed 4 mV before
-(5.98 mV, note 1.17). That note's argument, that the search leaves up to
-one step, about 3.9 mV at fast, does not depend on the cancel devices, and
-fifty seeds at fast leave one over 4 mV (section 3).
+(note 1.17). That note's argument, that the search leaves up to one step,
+which grows to fast, does not depend on the cancel devices, and fifty seeds
+at fast leave one over 4 mV (section 3).
 
 (c) Drawn by the logic as the kit's cell netlists, which carry no wiring,
 and the schematic comparator. A drawn macro, with its cells and comparator
 extracted, draws more.
+
+(d) At ss and at ff with 1.62 V and 125 C; the figures are those of the
+ss_1v62_125c and ff_1v62_125c crossings in `doc/crossings.rst`, made by the
+same bench at the same settings.
 
 The comparator is a 20 um pair in four 5 um fingers with regular-Vt cancel
 devices, 0.7 um latch tails and a 0.42/1.04 um trim unit (design notes,
@@ -106,9 +110,9 @@ accuracy` reruns `adc_dc` at tt, slow and fast with both steps halved and
 reltol = 1e-5 and compares the codes and strobe figures; its result is in
 section 4.
 
-At slow the comparator takes 4.69 ns from the strobe to its output for
-1 mV at full trim, so 24 of 64 strobes still show the previous decision
-3 ns after the strobe. Every captured bit agrees with its residue and every
+At slow the comparator takes the decision time above from the strobe to its
+output for 1 mV at full trim, so some strobes at slow (the unresolved rows
+above) still show the previous decision 3 ns after the strobe. Every captured bit agrees with its residue and every
 code is exact, so this is the comparator's speed at slow against the 3 ns
 window, and it is listed.
 
@@ -187,7 +191,7 @@ table gives the result (schematic).
 | slow | 10 45 80 115 140 175 210 245 | 0 | 24, 0, 0 and 24, 0, 0 |
 | fast | 10 45 80 115 140 175 210 245 | 0 | 0, 0, 0 and 0, 0, 0 |
 
-No code moved at any corner. The target reports slow as failed because 24
+No code moved at any corner. The target reports slow as failed because
 strobes are unresolved 3 ns after the strobe in both runs, the same count,
 which is the comparator's speed at slow (section 2), not the time step.
 
