@@ -34,8 +34,8 @@ Xcancel_p    integ_n inp     integ_n vss sky130_fd_pr__nfet_01v8     w=10   l=0.
 Xcancel_n    integ_p inn     integ_p vss sky130_fd_pr__nfet_01v8     w=10   l=0.5  nf=2 ad=2.1  as=2.1  pd=10.84 ps=10.84  $ mirror of Xcancel_p
 Xtail        tail    tail_on vss     vss sky130_fd_pr__nfet_01v8     w=4.8  l=0.3  nf=2 ad=0.7  as=1.39 pd=5.38  ps=10.76  $ triode, 4.8 um gains 0.45 ns at slow over 2.4 um, and 7.2 um raised the kick at full trim over 1 mV at fast; short so that its turn-on lifts the tail little
 Xtail_pre    tail    clk     vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.12 as=0.12 pd=1.42  ps=1.42   $ holds the pair off in reset, so its input capacitance does not follow the signal
-Xprecharge_p integ_p pre_b   vdd     vdd sky130_fd_pr__pfet_01v8     w=7.56 l=0.15 nf=4 ad=1.1  as=1.64 pd=8.72  ps=13.08  $ carries the pair's channel charge while the tail falls, lift 80 mV at fast with 1.15 V on the input
-Xprecharge_n integ_n pre_b   vdd     vdd sky130_fd_pr__pfet_01v8     w=7.56 l=0.15 nf=4 ad=1.1  as=1.64 pd=8.72  ps=13.08  $ mirror of Xprecharge_p
+Xprecharge_p integ_p pre_b   vdd     vdd sky130_fd_pr__pfet_01v8     w=7.56 l=0.15 nf=4 ad=1.25 as=1.72 pd=8.88  ps=13.16  $ carries the pair's channel charge while the tail falls, lift 80 mV at fast with 1.15 V on the input
+Xprecharge_n integ_n pre_b   vdd     vdd sky130_fd_pr__pfet_01v8     w=7.56 l=0.15 nf=4 ad=1.25 as=1.72 pd=8.88  ps=13.16  $ mirror of Xprecharge_p
 
 * ----------------------------------------------------------------------------
 * Precharge release, pre_b = nor(clk_b, tail)

@@ -295,6 +295,56 @@ not answer note 1.17: fifty seeds at fast leave one over 4 mV (README,
 section 3). The figures of the committed circuit at each corner and crossing
 are in the README's results table and the crossed-corners record.
 
+1.19 Drawn trim span below 25 mV at tt
+---------------------------------------
+
+The trim span of the drawn comparator had no extracted row. ``cmp_span``, a
+three-code form of ``cmp_trim`` with a 20 ns strobe window, now runs in
+``signoff/comparator.toml``, and on the drawing of commit b846e7f it read
+24.24 mV up and 24.32 mV down at tt, 17.36 mV at slow and 32.58 mV at fast
+(``signoff sim signoff/comparator.toml cmp_span``, extracted). The schematic
+with its wire-load estimates reads about 11 mV more at tt (README, section
+2). A trim unit's share of its node sets the span, and the drawn nodes were
+larger than the schematic's in three ways.
+
+- The netlist that signoff extracts with Magic counts the n-diffusion of each
+  integration node twice. Every finger beside a shared drain gets half of it,
+  and then the first cancel device, whose source and drain are the same
+  node, is given the node's whole area as its source (as = 8.4 um2, ps =
+  43.36 um). The node carries 14.7 um2 in the netlist against 8.4 um2
+  drawn. With the narrower drains of commit 61800b6 it was 9.8 um2 against
+  5.6 um2, so the wider drains of note 1.18 added 2.1 um2 of counted area
+  that is not there. A scratch copy of the tt run with that source area set
+  to zero read 26.84 mV. This is a fault of the extraction. It makes every
+  extracted figure of the comparator pessimistic and is not mended here.
+- The precharge's integration-node drains were its two end columns and the
+  middle one (1.72 um2), where the schematic gives two (1.10 um2).
+- Each integration node carries 21.1 fF of wiring against 3 fF estimated on
+  the schematic.
+
+Three changes were tried in turn, each measured by ``cmp_span`` at tt on the
+extracted comparator, and all three are kept.
+
+1. The precharge's drains are its two inner columns, and the schematic
+   gives their drawn areas (ad = 1.25 um2, as = 1.72 um2): 24.61 mV.
+2. The trim unit gates end on a 0.17 um poly bar 0.13 um beyond the
+   diffusion instead of a 0.33 um bar 0.22 um out, which takes 4.6 um2 of
+   poly off each node: 24.79 mV.
+3. The pair's contact columns carry met1 only at their channel end, with li
+   along the diffusion, which cuts the coupling of each integration node to
+   the tail from 2.60 fF to 1.70 fF and its wiring to 18.6 fF: 25.18 mV up
+   and 25.27 mV down, and 25.16 mV with the maximum step halved.
+
+On the extracted comparator the span at slow rose to 18.05 mV and at fast to
+33.81 mV. The systematic offset read 0.51 mV at tt as before and 0.98 mV at
+fast against 0.90 mV, one step of its bisection. A scratch copy of
+``cmp_decision`` with a 20 ns window read 8.60 ns at slow against 8.78 ns
+before, while the bench itself, with its 7.5 ns window, leaves 20 of 24
+strobes unresolved there against 19. The schematic changed only in the
+precharge areas, and its figures are in the README's results table. The
+span at slow stays listed, since the drawn nodes' wiring is still about six
+times the estimate.
+
 2. DAC and switches
 ===================
 

@@ -105,6 +105,8 @@ HEAD_POLY   = (-550, -220)
 HEAD_LI     = (-555, -215)
 HEAD_MET1   = (-530, -240)
 HEAD_NPC    = (-570, -200)
+BAR_GAP     = 130    # trim unit gates run this far beyond the diffusion to their bar
+BAR_WIDTH   = 170
 LOW_TRACK   = -830   # first track below a row
 HIGH_TRACK  = 300    # first track above the top edge of a row
 STRAP_TOP   = 200    # contact straps end this far above the tallest device
@@ -213,7 +215,8 @@ ROWS = [
            devices(("tail_on_p", "tail_on", "run_b", "vdd"), split=True)],
           [devices(("latch_p", "latch_n", "latch_p", "source_n")),
            devices(("latch_tail", "source_n", "integ_n", "vdd")),
-           devices(("precharge", "integ_n", "pre_b", "vdd"), flip=True),
+           # precharge drains on its two inner columns, not its ends
+           devices(("precharge", "vdd", "pre_b", "integ_n"), flip=True),
            devices(("gate_p", "reset_b", "latch_n", "vdd")),
            devices(("out_set", "outn", "reset_b", "vdd"), ("out_p", "outn", "outp", "vdd")),
            TAP, *[nand_p(bit) for bit in range(4)], TAP],
@@ -259,8 +262,10 @@ class Pin:
         self.channel, self.net, self.x, self.y = channel, net, x, y
 
 
-def contact_column(shapes, x, y1, y2, reach):
-    """Licons over [y1, y2], li and mcons on them, and a met1 strap out to reach."""
+def contact_column(shapes, x, y1, y2, reach, short=False):
+    """Licons over [y1, y2], li and mcons on them, and a met1 strap out to reach.
+    A short column has two mcons at the end nearest reach, and its li carries
+    the rest."""
     count = max(1, (y2 - y1 + CUT) // LICON_PITCH)
     first = snap((y1 + y2) / 2 - (count - 1) * LICON_PITCH / 2 - CUT / 2)
     for index in range(count):
@@ -270,6 +275,9 @@ def contact_column(shapes, x, y1, y2, reach):
     shapes.box("li", x - CUT // 2, li_bottom, x + CUT // 2, li_top)
     cuts = max(1, (li_top - li_bottom + 190) // MCON_PITCH)
     low = snap((li_bottom + li_top) / 2 - (cuts - 1) * MCON_PITCH / 2 - CUT / 2)
+    if short and cuts > 2:
+        cuts = 2
+        low = li_top - 85 - CUT - MCON_PITCH if reach > li_top else li_bottom + 85
     for index in range(cuts):
         bottom = low + index * MCON_PITCH
         shapes.box("mcon", x - CUT // 2, bottom, x + CUT // 2, bottom + CUT)
@@ -376,7 +384,7 @@ class Group:
             self.x += GROUP_SPACE if is_lvt(kind) != is_lvt(self.last) else DIFF_SPACE
         self.last = kind
 
-    def island(self, kind, fingers, flip):
+    def island(self, kind, fingers, flip, short=False):
         """fingers: (width, length, left net, gate net, right net[, kind]); neighbours
         share a net. A finger's own kind overrides the island's, and a low-Vt
         gate keeps VT_STEP from a regular one across their shared diffusion."""
@@ -409,7 +417,7 @@ class Group:
         self.shapes.box("diff", left, 0, x, width)
         reach = HEAD_MET1[0] if flip else self.top
         for column, net in columns:
-            contact_column(self.shapes, column, 60, width - 60, reach)
+            contact_column(self.shapes, column, 60, width - 60, reach, short)
             self.pins.append(Pin(contact_side, net, column, reach))
         if flip:
             heads = self.boxes["npc"][-len(fingers):]
@@ -474,12 +482,12 @@ class Group:
             # drive coupling.
             y, drains = END_SD, [END_SD - 140]
             for index in range(len(fingers)):
-                box("poly", x - ENDCAP, y, x + width - HEAD_POLY[0], y + length)
+                box("poly", x - ENDCAP, y, x + width + BAR_GAP + BAR_WIDTH, y + length)
                 y += length
                 drains.append(y + (140 if index + 1 == len(fingers) else step // 2))
                 y += step if index + 1 < len(fingers) else 0
             head = x + width + (HEAD_POLY[1] + HEAD_POLY[0]) // -2
-            box("poly", x + width - HEAD_POLY[1], HEAD_POLY[0], x + width - HEAD_POLY[0], y)
+            box("poly", x + width + BAR_GAP, HEAD_POLY[0], x + width + BAR_GAP + BAR_WIDTH, y)
             gate_contact(self.shapes, head, -HEAD_POLY[0] + HEAD_POLY[1], level)
             self.boxes["npc"].append(db.Box(x + width - HEAD_NPC[1], min(level(HEAD_NPC[0]), level(HEAD_NPC[1])),
                                             x + heads, max(level(HEAD_NPC[0]), level(HEAD_NPC[1]))))
@@ -520,7 +528,10 @@ class Group:
         elif item["type"] == "pair":
             kind, fingers, size = pair_fingers(item["row"])
             self.dummy(kind, *size, item["flip"])
-            self.island(kind, fingers, item["flip"])
+
+            # The pair's 5 um columns take short straps, so that no met1
+            # runs beside the tail straps along the integration nodes' drains.
+            self.island(kind, fingers, item["flip"], short=True)
             self.dummy(kind, *size, item["flip"])
         elif item["type"] == "caps":
             self.bank(item["row"], item["flip"])
