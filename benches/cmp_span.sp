@@ -8,9 +8,9 @@ cmp_span: comparator trim span at codes +15 and -15
 * turned, so span_mv, the smaller, goes negative if the sign decode is
 * swapped.
 *
-* Each strobe is given 20 ns. The drawn comparator takes over 12 ns for 1 mV
-* at full trim at slow, and a bisection near the trip point decides on far
-* less, so a shorter window leaves its last strobes unresolved there.
+* Each strobe is given 20 ns. The drawn comparator is slow to decide at the
+* slow corner, and the last strobes of a bisection have almost no overdrive,
+* so a shorter window leaves them unresolved there.
 
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt

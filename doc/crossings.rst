@@ -12,7 +12,7 @@ crossings`` runs once on each block's shortest benches through ``signoff sim
 ... --at`` and a scratch configuration with two extra corners for the
 opposite resistor and capacitor set. The runs recorded here were made on the
 schematic and are not part of CI. They were made with ``make crossings`` on
-the circuits of commit 4bd2f30 (design notes, note 1.18).
+the circuits of commit 5d0f5c0 (design notes, note 1.19).
 
 The following table names the crossings.
 
@@ -84,11 +84,11 @@ its row.
      - 485.7
      - 286.7
    * - trim_span, mV (25, budget 27)
-     - 39.06
-     - 42.32
-     - 32.44
-     - 25.66 (a)
-     - 45.82
+     - 38.98
+     - 42.25
+     - 32.40
+     - 25.61 (a)
+     - 45.74
    * - decision_time, ns (5, budget 4)
      - 2.31
      - 1.48
@@ -97,7 +97,7 @@ its row.
      - 1.30
    * - cmp_kickback, mV (1)
      - 0.49
-     - 0.59
+     - 0.58
      - 0.10
      - 0.10
      - 0.09
@@ -128,11 +128,11 @@ under its low-Vt cancel device. The cancel devices are now regular-Vt
 (design notes, note 1.18), and both crossings are kept as the row
 cmp_kickback_low_supply_hot in ``signoff/sar_adc.toml``. ``make
 crossings`` also ran the bench at 1.62 V and 125 C with the opposite
-resistor and capacitor sets: 0.49 mV at ss and 0.66 mV at ff. The stress
+resistor and capacitor sets: 0.48 mV at ss and 0.66 mV at ff. The stress
 row holds at every crossing, with almost no margin at ff.
 
 The converter (``adc_dc``) was run once at each of the two hot crossings
 with 1.62 V, by ``signoff sim ... adc_dc --corner fast --at vdd=1.62`` and
 ``--corner slow --at temp=125``, on the same circuits. At both the eight
 codes were exact, with no unresolved strobe, no wrong decision and no DAC
-glitch, and the converter drew 88.4 uW at ff and 77.0 uW at ss.
+glitch, and the converter drew 88.3 uW at ff and 76.9 uW at ss.

@@ -323,7 +323,7 @@ larger than the schematic's in three ways.
   the schematic.
 
 Three changes were tried in turn, each measured by ``cmp_span`` at tt on the
-extracted comparator, and all three are kept.
+extracted comparator (the smaller way), and all three are kept.
 
 1. The precharge's drains are its two inner columns, and the schematic
    gives their drawn areas (ad = 1.25 um2, as = 1.72 um2): 24.61 mV.
@@ -332,15 +332,15 @@ extracted comparator, and all three are kept.
    poly off each node: 24.79 mV.
 3. The pair's contact columns carry met1 only at their channel end, with li
    along the diffusion, which cuts the coupling of each integration node to
-   the tail from 2.60 fF to 1.70 fF and its wiring to 18.6 fF: 25.18 mV up
-   and 25.27 mV down, and 25.16 mV with the maximum step halved.
+   the tail from 2.60 fF to 1.70 fF and its wiring to about 18.7 fF. The
+   span now meets 25 mV each way at tt (README, section 2), and moved by
+   0.02 mV with the maximum step halved.
 
-On the extracted comparator the span at slow rose to 18.05 mV and at fast to
-33.81 mV. The systematic offset read 0.51 mV at tt as before and 0.98 mV at
-fast against 0.90 mV, one step of its bisection. A scratch copy of
-``cmp_decision`` with a 20 ns window read 8.60 ns at slow against 8.78 ns
-before, while the bench itself, with its 7.5 ns window, leaves 20 of 24
-strobes unresolved there against 19. The schematic changed only in the
+The extracted span rose at slow and at fast as well. The systematic offset
+read 0.51 mV at tt as before and 0.98 mV at fast against 0.90 mV, one step
+of its bisection. A scratch copy of ``cmp_decision`` with a 20 ns window read
+8.60 ns at slow against 8.78 ns before, while the bench itself, with its
+7.5 ns window, leaves 20 of 24 strobes unresolved there against 19. The schematic changed only in the
 precharge areas, and its figures are in the README's results table. The
 span at slow stays listed, since the drawn nodes' wiring is still about six
 times the estimate.

@@ -247,6 +247,14 @@ following table holds the findings.
      - moderate
      - Trim span, DC and ripple rows marked; power conditions stated.
      - ``comparator_extracted``, pending
+   * - R20
+     - The drawn comparator's extracted trim span was 24.24 mV at tt, and
+       no row judged it.
+     - moderate
+     - Precharge drains inside, narrower bank gate bars, short pair straps
+       (design notes, note 1.19).
+     - ``cmp_span`` in ``signoff/comparator.toml`` (rows trim_span and
+       trim_span_slow)
    * - P1
      - A trim unit of 8 % to 10 % of the node gives a 4.5 mV to 5.6 mV
        first step with the measured I/gm, and a 4.3 mV part keeps code 0.

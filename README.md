@@ -46,38 +46,39 @@ checks on the schematic (the converter rows on the whole transistor
 converter with the synthesised logic as kit-cell transistors). No figure
 comes from an extracted layout except the layout rows, and none from the
 model. Unless the Run column says otherwise, a figure comes from one
-`signoff run signoff/sar_adc.toml -j 6` of the circuits of commit 4bd2f30;
+`signoff run signoff/sar_adc.toml -j 5` of the circuits of commit 5d0f5c0;
 the rows that it judges at one corner only were run at the other corners by
 `signoff sim` on the same circuits, and "--at" marks a run with a changed
 supply or temperature.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Trim span each way (`cmp_trim.span_mv`) | >= 25 mV | 35.33 | 25.68 (a) | 45.80 | cmp_trim |
-| First trim step at 27 C, 1.8 V (`cmp_trim.shift_p01_mv`) | <= 3.4 mV (budget) | 3.14 | 2.91 (ss) | 3.38 (ff) | cmp_trim --at |
+| Trim span each way (`cmp_trim.span_mv`) | >= 25 mV | 35.25 | 25.63 (a) | 45.70 | cmp_trim |
+| First trim step at 27 C, 1.8 V (`cmp_trim.shift_p01_mv`) | <= 3.4 mV (budget) | 3.13 | 2.89 (ss) | 3.36 (ff) | cmp_trim --at |
 | Trimmed offset, worst of 10 seeds (`cmp_search.trimmed_offset_mv`) | <= 4 mV | 2.62 | 2.77 | 3.16 (b) | cmp_search |
 | Untrimmed offset, worst of 10 seeds (`cmp_search.untrimmed_offset_mv`) | reported | 4.96 | 4.10 | 7.15 | cmp_search |
 | Decision time, 1 mV at full trim (`cmp_decision.decision_ns`) | <= 5 ns at slow | 2.07 | 4.69 | 1.31 | cmp_decision |
 | Comparator noise, estimate from .noise (`cmp_noise.noise_mv`) | <= 0.5 mV (stretch) | 0.160 | 0.113 | 0.224 | cmp_noise |
 | I/gm of the input pair (`cmp_bias.i_over_gm_mv`) | printed (own) | 58.9 | 43.4 | 80.3 | cmp_bias |
-| Kickback at codes -15, 0, +15 (`cmp_kickback.kickback_mv`) | <= 1 mV (own) | 0.086 | 0.087 | 0.089 | cmp_kickback |
+| Kickback at codes -15, 0, +15 (`cmp_kickback.kickback_mv`) | <= 1 mV (own) | 0.086 | 0.086 | 0.089 | cmp_kickback |
 | Kickback at fast and -40 C (`cmp_kickback_cold`) | <= 1 mV (own) | | | 0.10 | cmp_kickback --at |
 | Kickback at 1.62 V and 125 C (`cmp_kickback_low_supply_hot`) | <= 1 mV (own) | | (d) | (d) | cmp_kickback --at |
 | Eight DC inputs (`adc_dc.code_error_lsb`) | <= 1 LSB | 0 | 0 (a) | 0 | adc_dc |
 | Unresolved strobes (`adc_dc.unresolved_strobes`) | 0 (own) | 0 | 24 | 0 | adc_dc |
 | Wrong decisions (`adc_dc.wrong_decisions`) | 0 (own) | 0 | 0 | 0 | adc_dc |
 | DAC line glitches (`adc_dc.dac_glitches`) | 0 (own) | 0 | 0 | 0 | adc_dc |
-| Power at 5 MS/s (`adc_dc.power_uw`) (c) | <= 400 uW at tt | 88.9 | 69.9 | 144.3 | adc_dc |
+| Power at 5 MS/s (`adc_dc.power_uw`) (c) | <= 400 uW at tt | 88.9 | 70.0 | 144.4 | adc_dc |
 | Code shift under ripple (`adc_ripple.code_shift_lsb`) | <= 1 LSB | 0 | 0 (a) | 0 | adc_ripple |
-| Unresolved strobes under ripple (`adc_ripple.unresolved_strobes`) | 0 (own) | 0 | 70 | 0 | adc_ripple |
+| Unresolved strobes under ripple (`adc_ripple.unresolved_strobes`) | 0 (own) | 0 | 71 | 0 | adc_ripple |
 | Input gates of one side (`switch_ron.gate_ron_ohm`) | <= 2000 Ohm (own) | 131.1 | 152.2 | 126.8 | switch_ron |
 | MSB reference switches (`switch_ron.reference_ron_ohm`) | <= 2000 Ohm (own) | 1079.7 | 1433.3 | 922.0 | switch_ron |
 | Top switch (`switch_ron.top_ron_ohm`) | <= 3000 Ohm (own) | 314.3 | 485.7 | 286.7 | switch_ron |
 | Top-plate droop over 19 ns (`top_leak.droop_mv`) | <= 1 mV at fast (own) | | | 0.0065 | top_leak |
 | Device stress, worst over vdd (`stress.overstress_v`) | <= 0.1 V (own) | 0.090 | 0.098 | 0.0997 | stress |
 | Junction forward bias (`stress.forward_bias_v`) | <= 0.3 V (own) | 0.185 | 0.150 | 0.220 | stress |
-| Offset left by the search on injected offsets (`offset_injection.residual_mv`) | <= 4 mV (own) | 2.93 | 3.55 | 2.93 | offset_injection |
+| Offset left by the search on injected offsets (`offset_injection.residual_mv`) | <= 4 mV (own) | 2.93 | 3.63 | 2.93 | offset_injection |
 | Comparator area, drawn (`comparator.area_um2`) | <= 2500 um2 | 2216 | | | signoff run comparator |
+| Trim span each way, drawn and extracted (`cmp_span.span_mv`) | >= 25 mV | 25.18 | 18.05 (e) | 33.81 | signoff run comparator |
 
 (a) The schematic's figure. The drawn comparator, extracted, fails each of
 these three rows at slow (`comparator_extracted` in `signoff/pending`).
@@ -96,6 +97,10 @@ extracted, draws more.
 (d) At ss and at ff with 1.62 V and 125 C; the figures are those of the
 ss_1v62_125c and ff_1v62_125c crossings in `doc/crossings.rst`, made by the
 same bench at the same settings.
+
+(e) Not met, and listed as trim_span_slow of the drawn comparator. The two
+layout rows come from one `signoff run signoff/comparator.toml` of commit
+5d0f5c0 (design notes, note 1.19).
 
 The comparator is a 20 um pair in four 5 um fingers with regular-Vt cancel
 devices, 0.7 um latch tails and a 0.42/1.04 um trim unit (design notes,
@@ -142,7 +147,7 @@ Three records are make targets outside CI: `make accuracy` (the step check
 above), `make crossings` (the short benches at the crossed corners, recorded
 in `doc/crossings.rst`) and `make mismatch` (200 seeds of the trim search at
 each corner, not run with 200 yet). `make mismatch SEEDS=50 CORNERS=fast` on
-commit 4bd2f30 left 1 of 50 seeds over 4 mV at fast (seed 16, 4.34 mV,
+commit 5d0f5c0 left 1 of 50 seeds over 4 mV at fast (seed 16, 4.34 mV,
 which kept code 0 at 27 C), with the next two at 3.87 mV, so the trimmed
 offset at fast is listed in `signoff/pending` although the ten seeds of CI
 meet it.
@@ -155,7 +160,9 @@ high R and C) and fast (ff, 1.98 V, 125 C, low R and C). The drawn comparator
 has its own configuration, `signoff/comparator.toml` (kind analog), whose run
 draws the GDS check: KLayout and Magic DRC, Magic and netgen LVS against the
 schematic without its wire-load estimates, and extraction. Its rows are the
-decision time at slow and the systematic offset, on the extracted netlist.
+decision time at slow, the systematic offset and the trim span, on the
+extracted netlist. The span is judged at slow by a row of its own, which is
+listed as not met, so that a miss at tt or fast fails CI.
 
 Cost. One `adc_dc` run (eight conversions, 1.78 us of simulated time, about
 1900 transistors of which 1153 are the logic's) took 10.3 CPU-minutes at tt
@@ -180,7 +187,7 @@ CPU-minutes, so the budget is not held with margin and `ci_time` stays in
 `signoff/pending`.
 
 Numerical accuracy. `make accuracy` was run in full in the work tree on the
-circuits of commit 4bd2f30. Each corner's `adc_dc` ran from signoff's own
+circuits of commit 5d0f5c0. Each corner's `adc_dc` ran from signoff's own
 deck and then again with tmax and fine_step halved (0.25 ns and 0.125 ns,
 the breakpoint window kept at 2.5 ns) and reltol = 1e-5. The following
 table gives the result (schematic).
