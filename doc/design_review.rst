@@ -248,8 +248,8 @@ following table holds the findings.
      - Trim span, DC and ripple rows marked; power conditions stated.
      - ``comparator_extracted``, pending
    * - R20
-     - The drawn comparator's extracted trim span was 24.24 mV at tt, and
-       no row judged it.
+     - The drawn comparator's extracted trim span fell below 25 mV at tt,
+       and no row judged it.
      - moderate
      - Precharge drains inside, narrower bank gate bars, short pair straps
        (design notes, note 1.19).

@@ -182,9 +182,10 @@ running, printed 219 CPU-minutes in 38 minutes of wall time (commit
 CPU-minutes in 25 minutes (commit 8d88bec, the same benches; 141.8 user,
 1.7 system), in which the `adc_dc` run at tt took 4.5 minutes of wall time
 on its one thread. The same benches cost about half as much again in one
-run as in the other, and the run of commit 61800b6 printed 379
-CPU-minutes, so the budget is not held with margin and `ci_time` stays in
-`signoff/pending`.
+run as in the other, and the runs of commits 61800b6 and 29dc600 printed
+379 and 371 CPU-minutes (the latter in 63 minutes, with the drawn
+comparator's `cmp_span` adding about 4), so the budget is not held with
+margin and `ci_time` stays in `signoff/pending`.
 
 Numerical accuracy. `make accuracy` was run in full in the work tree on the
 circuits of commit 5d0f5c0. Each corner's `adc_dc` ran from signoff's own
